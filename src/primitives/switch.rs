@@ -1,0 +1,431 @@
+//! NMOS series switch
+
+use crate::cell::{Cell, Direction, Port, PortUse, Subcircuit};
+use crate::geometry::{Rect, cut_row};
+use crate::primitives::{ParameterError, within};
+use crate::spice::microns;
+use crate::tech::*;
+
+const CELL: &str = "switch";
+
+/// Channel length of the switch, sg13_lv_nmos at its minimum.
+pub const LENGTH: Nm = GAT_A1.value;
+
+/// Width of the rppd gate resistor body.
+pub const RESISTOR_WIDTH: Nm = RPPD_A.value;
+
+/// Width of the Metal3 buses that carry A and B.
+pub const BUS_WIDTH: Nm = 2_000;
+
+/// Width of the substrate ring's Activ and Metal1.
+pub const RING_WIDTH: Nm = 300;
+
+/// Space between the gate, the buses and the resistor, wide enough for every rule between them.
+pub const BUS_GAP: Nm = 400;
+
+/// Clearance from every inner shape to the substrate ring.
+pub const RING_CLEARANCE: Nm = 400;
+
+/// Source and drain strip: one contact and its space to the gate on each side.
+const STRIP: Nm = CNT_A.value + 2 * CNT_F.value;
+
+/// Metal1 strip where it takes two Via1 columns inside a bus.
+const STRIP_METAL: Nm = 2 * V1_A.value + V1_B.value + 2 * V1_C1.value;
+
+/// Square pad of Metal1 over a single contact, large enough for M1.d.
+const PAD: Nm = 300;
+
+/// Head of the resistor: SalBlock to contact, the contact, and its GatPoly enclosure.
+const RESISTOR_HEAD: Nm = RPPD_C.value + CNT_A.value + CNT_D.value;
+
+/// Parameters of the switch.
+#[derive(Debug, Clone, PartialEq, Eq, Hash)]
+pub struct Switch {
+    /// Total gate width, nm.
+    pub width_nm: Nm,
+    /// Number of gate fingers.
+    pub fingers: i64,
+    /// Gate resistance at the typical sheet resistance, ohm.
+    pub gate_ohm: i64,
+}
+
+impl Default for Switch {
+    fn default() -> Switch {
+        Switch {
+            width_nm: 150_000,
+            fingers: 30,
+            gate_ohm: 12_000,
+        }
+    }
+}
+
+/// Positions worked out from the parameters, shared by the schematic and the layout.
+struct Plan {
+    finger_width: Nm,
+    resistor_length: Nm,
+}
+
+impl Switch {
+    fn check(&self) -> Result<Plan, ParameterError> {
+        within(CELL, "fingers", self.fingers, 2, 64)?;
+        within(CELL, "width_nm", self.width_nm, 10_000, 400_000)?;
+        within(CELL, "gate_ohm", self.gate_ohm, 10_000, 50_000)?;
+        if self.width_nm % (self.fingers * GRID) != 0 {
+            return Err(ParameterError {
+                cell: CELL,
+                parameter: "width_nm",
+                value: self.width_nm,
+                reason: format!(
+                    "it must split into {} fingers on the {} nm grid",
+                    self.fingers, GRID
+                ),
+            });
+        }
+        let finger_width = self.width_nm / self.fingers;
+        if !(1_000..=10_000).contains(&finger_width) {
+            return Err(ParameterError {
+                cell: CELL,
+                parameter: "width_nm",
+                value: self.width_nm,
+                reason: format!(
+                    "the finger width of {finger_width} nm lies outside 1000 to 10000 nm"
+                ),
+            });
+        }
+        Ok(Plan {
+            finger_width,
+            resistor_length: resistor_length(self.gate_ohm as f64, RESISTOR_WIDTH),
+        })
+    }
+
+    /// Ports in schematic order.
+    pub fn ports() -> Vec<Port> {
+        vec![
+            Port::new("A", Direction::InOut, PortUse::Analog, "RF terminal, drain or source"),
+            Port::new("B", Direction::InOut, PortUse::Analog, "RF terminal, source or drain"),
+            Port::new("CTRL", Direction::Input, PortUse::Signal, "gate control, high turns the switch on"),
+            Port::new("VSS", Direction::InOut, PortUse::Ground, "substrate ring and body"),
+        ]
+    }
+
+    /// Build the switch with all its views.
+    pub fn generate(&self) -> Result<Cell, ParameterError> {
+        let plan = self.check()?;
+        let mut cell = Cell {
+            name: CELL.to_string(),
+            ports: Switch::ports(),
+            shapes: Vec::new(),
+            pins: Vec::new(),
+            schematic: self.schematic(&plan),
+            subcircuits: Vec::new(),
+        };
+        self.draw(&plan, &mut cell);
+        cell.normalise();
+        Ok(cell)
+    }
+
+    fn schematic(&self, plan: &Plan) -> Subcircuit {
+        let resistance = resistor_ohm(plan.resistor_length, RESISTOR_WIDTH, RPPD_SHEET_OHM);
+        let lowest = resistor_ohm(plan.resistor_length, RESISTOR_WIDTH, RPPD_SHEET_BCS_OHM);
+        Subcircuit {
+            name: CELL.to_string(),
+            ports: Switch::ports().into_iter().map(|port| port.name).collect(),
+            comments: vec![
+                format!(
+                    "NMOS series switch, sg13_lv_nmos W = {} um in {} fingers of {} um, L = {} um",
+                    self.width_nm as f64 / 1000.0,
+                    self.fingers,
+                    plan.finger_width as f64 / 1000.0,
+                    LENGTH as f64 / 1000.0
+                ),
+                format!(
+                    "Gate fed through rppd, {:.0} ohm at 260 ohm/sq and {:.0} ohm at res_bcs",
+                    resistance, lowest
+                ),
+                format!(
+                    "A and B run on Metal1 and Metal2 strips into Metal3 buses {} um wide, sized for under {:.2} ohm from the farthest finger to the bus centre",
+                    BUS_WIDTH as f64 / 1000.0,
+                    self.bus_ohm()
+                ),
+                "Body and substrate ring at VSS".to_string(),
+            ],
+            lines: vec![
+                format!(
+                    "XM1 A GATE B VSS sg13_lv_nmos w={} l={} ng={}",
+                    microns(self.width_nm),
+                    microns(LENGTH),
+                    self.fingers
+                ),
+                format!(
+                    "XR1 CTRL GATE VSS rppd w={} l={}",
+                    microns(RESISTOR_WIDTH),
+                    microns(plan.resistor_length)
+                ),
+            ],
+        }
+    }
+
+    /// Estimate the series resistance that one bus adds, fed from its centre, at 27 C.
+    fn bus_ohm(&self) -> f64 {
+        let length = self.active_length() as f64;
+        METAL_THIN_SHEET_OHM * length / (12.0 * BUS_WIDTH as f64)
+    }
+
+    fn active_length(&self) -> Nm {
+        self.fingers * LENGTH + (self.fingers + 1) * STRIP
+    }
+
+    fn draw(&self, plan: &Plan, cell: &mut Cell) {
+        let fingers = self.fingers;
+        let height = plan.finger_width;
+        let pitch = LENGTH + STRIP;
+        let active = Rect::new(0, 0, self.active_length(), height);
+        cell.add(Layer::Activ, active);
+
+        // Gate fingers, and the gate bus below them with its contact under the first strip
+        let poly_top = height + GAT_C.value;
+        let gate_bus_top = -GAT_C.value;
+        let gate_bus_bottom = gate_bus_top - (CNT_A.value + 2 * CNT_D.value);
+        for finger in 0..fingers {
+            let x = finger * pitch + STRIP;
+            cell.add(Layer::GatPoly, Rect::new(x, gate_bus_bottom, x + LENGTH, poly_top));
+        }
+        let gate_x = pitch + STRIP / 2 - STRIP_METAL / 2 - M1_E.value - PAD / 2;
+        let gate_contact = Rect::centred(gate_x, (gate_bus_bottom + gate_bus_top) / 2, CNT_A.value, CNT_A.value);
+        let last_gate = (fingers - 1) * pitch + STRIP + LENGTH;
+        cell.add(Layer::GatPoly, Rect::new(gate_contact.x0 - CNT_D.value, gate_bus_bottom, last_gate, gate_bus_top));
+        cell.add(Layer::Cont, gate_contact);
+        let gate_pad = Rect::centred(gate_contact.centre_x(), gate_contact.centre_y(), PAD, PAD);
+        cell.add(Layer::Metal1, gate_pad);
+
+        // Buses, each a Metal2 plate under a Metal3 pin joined by a full Via2 array
+        let bus_x0 = STRIP / 2 - STRIP_METAL / 2;
+        let bus_x1 = active.x1 - STRIP / 2 + STRIP_METAL / 2;
+        let a_bus = Rect::new(bus_x0, poly_top + BUS_GAP, bus_x1, poly_top + BUS_GAP + BUS_WIDTH);
+        let b_bus = Rect::new(bus_x0, gate_bus_bottom - BUS_GAP - BUS_WIDTH, bus_x1, gate_bus_bottom - BUS_GAP);
+        for bus in [a_bus, b_bus] {
+            cell.add(Layer::Metal2, bus);
+            for y in cut_row(bus.y0 + VN_C1.value, bus.y1 - VN_C1.value, VN_A.value, VN_B1.value) {
+                for x in cut_row(bus.x0 + VN_C1.value, bus.x1 - VN_C1.value, VN_A.value, VN_B.value) {
+                    cell.add(Layer::Via2, Rect::new(x, y, x + VN_A.value, y + VN_A.value));
+                }
+            }
+        }
+        cell.add_pin("A", Layer::Metal3, a_bus);
+        cell.add_pin("B", Layer::Metal3, b_bus);
+
+        // Source and drain strips on Metal1 alone, A up to its bus and B down to its own
+        let contacts = cut_row(CNT_C.value, height - CNT_C.value, CNT_A.value, CNT_B.value);
+        let contacts_bottom = contacts[0] - M1_C1.value;
+        let contacts_top = contacts[contacts.len() - 1] + CNT_A.value + M1_C1.value;
+        for strip in 0..=fingers {
+            let centre = strip * pitch + STRIP / 2;
+            for &y in &contacts {
+                cell.add(Layer::Cont, Rect::new(centre - CNT_A.value / 2, y, centre + CNT_A.value / 2, y + CNT_A.value));
+            }
+            let bus = if strip % 2 == 0 { a_bus } else { b_bus };
+            let run = if strip % 2 == 0 {
+                Rect::new(centre - CNT_A.value / 2, contacts_bottom, centre + CNT_A.value / 2, bus.y0)
+            } else {
+                Rect::new(centre - CNT_A.value / 2, bus.y1, centre + CNT_A.value / 2, contacts_top)
+            };
+            cell.add(Layer::Metal1, run);
+            cell.add(Layer::Metal1, Rect::new(centre - STRIP_METAL / 2, bus.y0, centre + STRIP_METAL / 2, bus.y1));
+            for y in cut_row(bus.y0 + V1_C1.value, bus.y1 - V1_C1.value, V1_A.value, V1_B.value) {
+                for x in cut_row(centre - STRIP_METAL / 2 + V1_C1.value, centre + STRIP_METAL / 2 - V1_C1.value, V1_A.value, V1_B.value) {
+                    cell.add(Layer::Via1, Rect::new(x, y, x + V1_A.value, y + V1_A.value));
+                }
+            }
+        }
+
+        // Gate resistor below the B bus, its gate end under the gate contact
+        let poly_length = plan.resistor_length + 2 * RESISTOR_HEAD;
+        let resistor_top = b_bus.y0 - BUS_GAP;
+        let resistor_x0 = gate_contact.x0 - CNT_D.value;
+        let resistor = Rect::new(resistor_x0, resistor_top - RESISTOR_WIDTH, resistor_x0 + poly_length, resistor_top);
+        cell.add(Layer::GatPoly, resistor);
+        let implant = resistor.grown(RPPD_B.value.max(RPPD_D.value));
+        cell.add(Layer::PSd, implant);
+        cell.add(Layer::ExtBlock, implant);
+        cell.add(
+            Layer::SalBlock,
+            Rect::new(
+                resistor.x0 + RESISTOR_HEAD,
+                resistor.y0 - SAL_C.value,
+                resistor.x1 - RESISTOR_HEAD,
+                resistor.y1 + SAL_C.value,
+            ),
+        );
+        let contact_y = resistor.centre_y() - CNT_A.value / 2;
+        let left_contact = Rect::new(resistor.x0 + CNT_D.value, contact_y, resistor.x0 + CNT_D.value + CNT_A.value, contact_y + CNT_A.value);
+        let right_contact = left_contact.translated(poly_length - 2 * CNT_D.value - CNT_A.value, 0);
+        cell.add(Layer::Cont, left_contact);
+        cell.add(Layer::Cont, right_contact);
+        let right_pad = Rect::centred(right_contact.centre_x(), right_contact.centre_y(), PAD, PAD);
+        cell.add_pin("CTRL", Layer::Metal1, right_pad);
+
+        // Route the resistor's gate end straight up to the gate contact
+        let left_pad = Rect::centred(left_contact.centre_x(), left_contact.centre_y(), PAD, PAD);
+        cell.add(Layer::Metal1, left_pad.union(&gate_pad));
+
+        // Substrate ring around everything
+        let inner = cell.bounds().grown(RING_CLEARANCE);
+        draw_ring(cell, inner);
+    }
+}
+
+/// Draw a p+ substrate ring whose Activ starts at the edge of `inner`, and label it VSS.
+fn draw_ring(cell: &mut Cell, inner: Rect) {
+    let outer = inner.grown(RING_WIDTH);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, outer.y0, inner.x0, outer.y1),
+        Rect::new(inner.x1, outer.y0, outer.x1, outer.y1),
+    ];
+
+    // Keep the corners to the upright sides' contacts, so that a neighbour sharing a side puts its contacts on the same spots
+    let corner = CNT_C.value + CNT_A.value + CNT_B.value;
+    for (index, side) in sides.iter().enumerate() {
+        cell.add(Layer::Activ, *side);
+        cell.add(Layer::PSd, side.grown(PSD_C1.value));
+        cell.add_pin("VSS", Layer::Metal1, *side);
+        let horizontal = index < 2;
+        let rows = if horizontal {
+            cut_row(side.x0 + corner, side.x1 - corner, CNT_A.value, CNT_B.value)
+        } else {
+            cut_row(side.y0 + CNT_C.value, side.y1 - CNT_C.value, CNT_A.value, CNT_B.value)
+        };
+        for position in rows {
+            let contact = if horizontal {
+                Rect::new(position, side.y0 + CNT_C.value, position + CNT_A.value, side.y0 + CNT_C.value + CNT_A.value)
+            } else {
+                Rect::new(side.x0 + CNT_C.value, position, side.x0 + CNT_C.value + CNT_A.value, position + CNT_A.value)
+            };
+            cell.add(Layer::Cont, contact);
+        }
+    }
+}
+
+/// Body length of an rppd resistor of the given resistance at the typical sheet resistance.
+pub fn resistor_length(ohm: f64, width: Nm) -> Nm {
+    let width_m = width as f64 * 1e-9;
+    let heads = 2.0 * RPPD_HEAD_OHM_M / width_m;
+    let squares = (ohm - heads) / RPPD_SHEET_OHM;
+    crate::tech::snap_up((squares * (width_m + RPPD_WIDTH_BIAS_M) * 1e9).round() as Nm)
+}
+
+/// Resistance of an rppd body of the given length and width at a sheet resistance.
+pub fn resistor_ohm(length: Nm, width: Nm, sheet_ohm: f64) -> f64 {
+    let width_m = width as f64 * 1e-9;
+    sheet_ohm * (length as f64 * 1e-9) / (width_m + RPPD_WIDTH_BIAS_M) + 2.0 * RPPD_HEAD_OHM_M / width_m
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn refused(switch: Switch, parameter: &str) {
+        match switch.generate() {
+            Err(error) => {
+                assert_eq!(error.parameter, parameter, "{error}");
+                assert!(error.to_string().contains(parameter));
+            }
+            Ok(_) => panic!("{switch:?} was drawn, but {parameter} is out of range"),
+        }
+    }
+
+    #[test]
+    fn default_switch_is_drawn() {
+        let cell = Switch::default().generate().expect("the default switch is drawable");
+        assert_eq!(cell.name, "switch");
+        assert_eq!(cell.schematic.ports, vec!["A", "B", "CTRL", "VSS"]);
+        assert!(cell.schematic.lines[0].contains("w=150u l=0.13u ng=30"));
+        let bounds = cell.bounds();
+        assert_eq!((bounds.x0, bounds.y0), (0, 0));
+    }
+
+    #[test]
+    fn fingers_just_past_each_bound_are_refused() {
+        refused(Switch { fingers: 1, width_nm: 10_000, ..Switch::default() }, "fingers");
+        refused(Switch { fingers: 65, width_nm: 130_000, ..Switch::default() }, "fingers");
+        assert!(Switch { fingers: 2, width_nm: 10_000, ..Switch::default() }.generate().is_ok());
+        assert!(Switch { fingers: 64, width_nm: 128_000, ..Switch::default() }.generate().is_ok());
+    }
+
+    #[test]
+    fn width_just_past_each_bound_is_refused() {
+        refused(Switch { width_nm: 9_990, fingers: 2, ..Switch::default() }, "width_nm");
+        refused(Switch { width_nm: 400_050, fingers: 45, ..Switch::default() }, "width_nm");
+        assert!(Switch { width_nm: 400_000, fingers: 40, ..Switch::default() }.generate().is_ok());
+    }
+
+    #[test]
+    fn finger_width_just_past_each_bound_is_refused() {
+        refused(Switch { width_nm: 19_900, fingers: 20, ..Switch::default() }, "width_nm");
+        refused(Switch { width_nm: 30_015, fingers: 3, ..Switch::default() }, "width_nm");
+        assert!(Switch { width_nm: 20_000, fingers: 20, ..Switch::default() }.generate().is_ok());
+        assert!(Switch { width_nm: 30_000, fingers: 3, ..Switch::default() }.generate().is_ok());
+    }
+
+    #[test]
+    fn width_off_the_finger_grid_is_refused() {
+        refused(Switch { width_nm: 150_010, fingers: 30, ..Switch::default() }, "width_nm");
+    }
+
+    #[test]
+    fn gate_resistance_just_past_each_bound_is_refused() {
+        refused(Switch { gate_ohm: 9_999, ..Switch::default() }, "gate_ohm");
+        refused(Switch { gate_ohm: 50_001, ..Switch::default() }, "gate_ohm");
+        assert!(Switch { gate_ohm: 10_000, ..Switch::default() }.generate().is_ok());
+        assert!(Switch { gate_ohm: 50_000, ..Switch::default() }.generate().is_ok());
+    }
+
+    #[test]
+    fn gate_resistor_holds_ten_kilohm_at_the_low_corner() {
+        let length = resistor_length(12_000.0, RESISTOR_WIDTH);
+        let typical = resistor_ohm(length, RESISTOR_WIDTH, RPPD_SHEET_OHM);
+        assert!((typical - 12_000.0).abs() < 10.0, "typical {typical}");
+        assert!(resistor_ohm(length, RESISTOR_WIDTH, RPPD_SHEET_BCS_OHM) >= 10_000.0);
+    }
+
+    #[test]
+    fn gate_resistor_matches_a_hand_sum() {
+        // 40 squares of 260 ohm plus two heads of 35e-6/0.5e-6 = 70 ohm
+        let ohm = resistor_ohm(20_060, 500, 260.0);
+        let hand = 260.0 * 20.060 / 0.506 + 140.0;
+        assert!((ohm - hand).abs() < 1e-6 * hand, "{ohm} against {hand}");
+    }
+
+    #[test]
+    fn clearances_hold_the_rules_between_blocks() {
+        // Ring Activ to the switch's Activ, and the ring's pSD to its n+ Activ
+        assert!(RING_CLEARANCE >= ACT_B.value);
+        assert!(RING_CLEARANCE - PSD_C1.value >= PSD_D.value);
+
+        // Ring pSD to the resistor's EXTBlock, which the ring clears by RING_CLEARANCE
+        assert!(RING_CLEARANCE - PSD_C1.value >= EXTB_C.value);
+
+        // Gate bus to Activ, and its contact to Activ
+        assert!(GAT_C.value >= GAT_D.value);
+        assert!(GAT_C.value + CNT_D.value >= CNT_E.value);
+
+        // Bus gaps hold the resistor's implants clear of the gate bus
+        assert!(BUS_GAP + BUS_WIDTH + BUS_GAP >= RPPD_D.value + GAT_D.value);
+
+        // Source and drain strips, pads and Metal1 spacing
+        assert!(STRIP >= ACT_C.value);
+        assert!(PAD * PAD >= M1_D.value * 1000);
+        assert!(RING_CLEARANCE >= M1_E.value);
+    }
+
+    #[test]
+    fn every_shape_is_on_the_grid() {
+        let cell = Switch::default().generate().unwrap();
+        for shape in &cell.shapes {
+            for value in [shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1] {
+                assert_eq!(value % GRID, 0, "{shape:?}");
+            }
+        }
+    }
+}
