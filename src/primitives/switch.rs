@@ -139,13 +139,13 @@ impl Switch {
                     LENGTH as f64 / 1000.0
                 ),
                 format!(
-                    "Gate fed through rppd, {:.0} ohm at 260 ohm/sq and {:.0} ohm at res_bcs",
+                    "Gate fed through rppd, {:.0} ohm at 260 ohm/sq and {:.0} ohm at res_bcs, both at 27 C",
                     resistance, lowest
                 ),
                 format!(
-                    "A and B run on Metal1 and Metal2 strips into Metal3 buses {} um wide, sized for under {:.2} ohm from the farthest finger to the bus centre",
+                    "A and B run on Metal1 strips into Metal3 buses over Metal2 plates, {} um wide, sized to add {:.3} ohm each at 27 C when fed at the centre",
                     BUS_WIDTH as f64 / 1000.0,
-                    self.bus_ohm()
+                    bus_ohm(self.active_length() + STRIP_METAL - STRIP, BUS_WIDTH)
                 ),
                 "Body and substrate ring at VSS".to_string(),
             ],
@@ -163,12 +163,6 @@ impl Switch {
                 ),
             ],
         }
-    }
-
-    /// Estimate the series resistance that one bus adds, fed from its centre, at 27 C.
-    fn bus_ohm(&self) -> f64 {
-        let length = self.active_length() as f64;
-        METAL_THIN_SHEET_OHM * length / (12.0 * BUS_WIDTH as f64)
     }
 
     fn active_length(&self) -> Nm {
@@ -307,6 +301,16 @@ fn draw_ring(cell: &mut Cell, inner: Rect) {
     }
 }
 
+/// Series resistance of a bus fed at its centre with current drawn evenly along it, at 27 C.
+///
+/// Each half carries a current that falls linearly to zero at its end, which gives a third of the
+/// half's resistance, and the two halves are in parallel. The Metal2 plate and the Metal3 bus share
+/// the current through the full Via2 array.
+pub fn bus_ohm(length: Nm, width: Nm) -> f64 {
+    let sheet = METAL_THIN_SHEET_OHM / 2.0;
+    sheet * length as f64 / (12.0 * width as f64)
+}
+
 /// Body length of an rppd resistor of the given resistance at the typical sheet resistance.
 pub fn resistor_length(ohm: f64, width: Nm) -> Nm {
     let width_m = width as f64 * 1e-9;
@@ -417,6 +421,21 @@ mod tests {
         assert!(STRIP >= ACT_C.value);
         assert!(PAD * PAD >= M1_D.value * 1000);
         assert!(RING_CLEARANCE >= M1_E.value);
+    }
+
+    #[test]
+    fn bus_resistance_matches_a_ladder_of_taps() {
+        // Feed 1 A into the centre and draw it out evenly through 400 taps, then take the resistance
+        // that dissipates the same power
+        let (length, width, taps) = (16_000.0, 2_000.0, 400);
+        let segment = METAL_THIN_SHEET_OHM / 2.0 * (length / taps as f64) / width;
+        let mut power = 0.0;
+        for tap in 0..taps / 2 {
+            let current = 0.5 * (taps / 2 - tap) as f64 / (taps / 2) as f64;
+            power += 2.0 * current * current * segment;
+        }
+        let closed_form = bus_ohm(16_000, 2_000);
+        assert!((power - closed_form).abs() < 0.01 * closed_form, "ladder {power} against {closed_form}");
     }
 
     #[test]

@@ -1,0 +1,34 @@
+# suwline: views, tests and sign-off
+
+CARGO ?= cargo
+PYTHON ?= python3
+
+.PHONY: all views test rust-test python-test signoff update-views clean
+
+# Build every view of every cell into build/
+all: views
+
+views:
+	$(CARGO) run --release --quiet -- --out build
+
+# Run the Rust and Python tests
+test: rust-test python-test
+
+rust-test:
+	$(CARGO) test --release
+
+python-test:
+	$(PYTHON) -m pytest -c tests/python/pytest.ini tests/python
+
+# Sign the primitive library off on what was just built
+signoff: views
+	signoff run signoff/primitives.toml
+
+# Copy the built SPICE and LEF views of the signed-off cells into views/
+update-views: views
+	mkdir -p views/spice views/lef
+	cp build/spice/*.spice views/spice/
+	cp build/lef/*.lef views/lef/
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+Design review table
+===================
+
+This table answers the findings of the plan's design review and the cases of its second reading. Each row names the test or run that answers it and its state. A row stays "not built yet" until the part that answers it exists, and the pending list in ``signoff/pending`` carries the same part.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 45 25
+
+   * - No.
+     - Finding
+     - Test or run that answers it
+     - State
+   * - 1
+     - Junction capacitance left out of the line
+     - The topology study at transistor level, with each junction's capacitance taken from the switch model at each corner. The switch bench of this release measures each side's capacitance and the coupling from A to B on the extracted switch (doc/primitives.rst), which the study takes as its input.
+     - Not built yet (``ttd:*``)
+   * - 2
+     - Match budget counted the series resistance alone
+     - The topology study's reflection budget at 2, 5 and 12 GHz, and the worst S11 and S22 of all sixteen states at each corner.
+     - Not built yet (``ttd:*``)
+   * - 3
+     - The planted switch short did not fail the range row
+     - The fault entries against the extracted line, and the study's range of each short at every corner.
+     - Not built yet (``ttd:*``)
+   * - 4
+     - Fine range had almost no margin over the largest step
+     - The fine bench's margin at every corner and in 40 mismatch samples, with a test of its step search on a hand-made table.
+     - Not built yet (``ttd:*``)
+   * - 5
+     - Own extraction gave routes no inductance
+     - A test of the partial-inductance code on a straight TopMetal2 route against the closed-form bar, within 10 %.
+     - Not built yet (``primitives:spec:spiral_inductance``)
+   * - 6
+     - slow_hot judged with 27 C metal resistance
+     - A test that holds the spiral model's resistance at 125 C to 1.4 times its 27 C value within 5 %, by a second simulation.
+     - Not built yet (``primitives:spec:spiral_inductance``)
+   * - 7
+     - Off switches turn on at moderate swing
+     - The IIP3 bench's extrapolation tested on a known cubic, and its report of the level at which an off switch conducts.
+     - Not built yet (``ttd:*``)
+   * - 8
+     - CI over 60 minutes with layout faults
+     - ``.ci/run`` prints the time of each step. The primitives' times are in doc/primitives.rst; the line's extraction is not built yet, so the plan's CI table keeps its estimates for the line.
+     - Answered for the primitives, not built yet for the line
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 45 25
+
+   * - No.
+     - Case
+     - Test or run that answers it
+     - State
+   * - 1
+     - The code table gave 011 as 33 ps
+     - ``python/suwline/codes.py`` lists the eight codes once, and ``tests/python/test_codes.py`` holds each to the sum of its bits (011 is 44 ps, 110 and 101 are 33 ps). The sparam bench will hold each code's measured delay to that table.
+     - Table answered; the bench is not built yet (``ttd:spec:code_table``)
+   * - 2
+     - The extracted line keeps its spiral resistance at room temperature when hot
+     - The line's own extraction will give every metal resistor the metal's temperature coefficients, and a test will hold its IN-to-OUT resistance at 125 C to a hand sum. The same gap shows on the switch today, see below.
+     - Not built yet (``ttd:spec:hot_resistance``)
+   * - 3
+     - The intercept is judged only at the two VTUNE ends
+     - The iip3 bench will sweep VTUNE through the varactors' threshold region in steps of about 50 mV at each corner and report the lowest intercept with both end values.
+     - Not built yet (``ttd:spec:iip3``)
+
+The hot-metal gap on the switch
+-------------------------------
+
+signoff extracts the switch with Magic, whose wiring resistors carry no temperature coefficient, so the slow_hot run simulates 125 C transistors with 27 C wiring. The run below scaled every wiring resistor of the extracted switch by 1.4, the plan's factor for the metals at 125 C, and simulated the switch bench at slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring
+     - On resistance at slow_hot
+   * - As extracted (27 C values)
+     - 6.91 ohm
+   * - Scaled by 1.4
+     - 7.21 ohm
+
+The run used signoff's own slow_hot deck and extracted netlist from ``signoff sim signoff/primitives.toml switch --corner slow_hot``, with the ``Rw`` lines of the netlist scaled. The switch's on-resistance row is set above the scaled figure, so the gap does not hide a miss of that row. The case stays open for the line, whose own extraction must carry the coefficients.

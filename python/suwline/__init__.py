@@ -1,0 +1,1 @@
+"""suwline bench helpers"""
