@@ -168,7 +168,7 @@ The pair's bench ``benches/switch_pair.sp`` measures both halves with the other 
 CI time
 -------
 
-``.ci/run`` prints the time of each step. A clean clone on two cores, with an empty HOME, took the times below.
+``.ci/run`` prints the time of each step. A clean clone on two cores, with an empty HOME, took the times below, planted fault included.
 
 .. list-table::
    :header-rows: 1
@@ -176,14 +176,14 @@ CI time
    * - Step
      - Time
    * - Install
-     - 9 s
-   * - Build (``make``)
-     - 33 s
-   * - Tests (``make test``)
      - 8 s
+   * - Build (``make``)
+     - 30 s
+   * - Tests (``make test``)
+     - 6 s
    * - Sign-off of the primitives
-     - 10 s
+     - 17 s
    * - Total
-     - 60 s
+     - 61 s
 
 The plan's estimates of 4 minutes for install and build, 3 for the tests and 6 for the primitives' sign-off hold with room to spare for this release.
