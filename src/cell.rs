@@ -26,16 +26,14 @@ pub struct Port {
     pub name: String,
     pub direction: Direction,
     pub port_use: PortUse,
-    pub function: String,
 }
 
 impl Port {
-    pub fn new(name: &str, direction: Direction, port_use: PortUse, function: &str) -> Port {
+    pub fn new(name: &str, direction: Direction, port_use: PortUse) -> Port {
         Port {
             name: name.to_string(),
             direction,
             port_use,
-            function: function.to_string(),
         }
     }
 }
@@ -94,7 +92,10 @@ impl Cell {
     /// Bounding box of every shape.
     pub fn bounds(&self) -> Rect {
         let mut shapes = self.shapes.iter();
-        let first = shapes.next().map(|shape| shape.rect).unwrap_or(Rect::new(0, 0, 0, 0));
+        let first = shapes
+            .next()
+            .map(|shape| shape.rect)
+            .unwrap_or(Rect::new(0, 0, 0, 0));
         shapes.fold(first, |bounds, shape| bounds.union(&shape.rect))
     }
 
@@ -108,13 +109,5 @@ impl Cell {
         for pin in &mut self.pins {
             pin.rect = pin.rect.translated(dx, dy);
         }
-    }
-
-    /// Shapes on one layer.
-    pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
-        self.shapes
-            .iter()
-            .filter(move |shape| shape.layer == layer)
-            .map(|shape| &shape.rect)
     }
 }

@@ -1,7 +1,9 @@
 //! GDS writer
 
 use chrono::NaiveDate;
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
+};
 
 use crate::cell::Cell;
 use crate::geometry::Rect;
@@ -51,18 +53,26 @@ pub fn structure(cell: &Cell) -> GdsStruct {
 
     // Shapes
     for shape in &cell.shapes {
-        structure
-            .elems
-            .push(boundary(shape.layer.number(), purpose::DRAWING, &shape.rect));
+        structure.elems.push(boundary(
+            shape.layer.number(),
+            purpose::DRAWING,
+            &shape.rect,
+        ));
     }
 
     // Pins and their labels
     for pin in &cell.pins {
         let layer = pin.layer.number();
         let (x, y) = (pin.rect.centre_x(), pin.rect.centre_y());
-        structure.elems.push(boundary(layer, purpose::PIN, &pin.rect));
-        structure.elems.push(text(layer, purpose::PIN, x, y, &pin.port));
-        structure.elems.push(text(layer, purpose::TEXT, x, y, &pin.port));
+        structure
+            .elems
+            .push(boundary(layer, purpose::PIN, &pin.rect));
+        structure
+            .elems
+            .push(text(layer, purpose::PIN, x, y, &pin.port));
+        structure
+            .elems
+            .push(text(layer, purpose::TEXT, x, y, &pin.port));
     }
     structure
 }

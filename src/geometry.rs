@@ -24,7 +24,12 @@ impl Rect {
 
     /// Build a rectangle of the given size centred on a point.
     pub fn centred(x: Nm, y: Nm, width: Nm, height: Nm) -> Rect {
-        Rect::new(x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height)
+        Rect::new(
+            x - width / 2,
+            y - height / 2,
+            x - width / 2 + width,
+            y - height / 2 + height,
+        )
     }
 
     pub fn width(&self) -> Nm {
@@ -61,15 +66,6 @@ impl Rect {
             self.y1.max(other.y1),
         )
     }
-
-    /// True where the two share area, not only an edge.
-    pub fn overlaps(&self, other: &Rect) -> bool {
-        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
-
-    pub fn contains(&self, other: &Rect) -> bool {
-        self.x0 <= other.x0 && self.y0 <= other.y0 && self.x1 >= other.x1 && self.y1 >= other.y1
-    }
 }
 
 /// Positions of equal cuts in a row from `start` to `end`, centred, at the given size and space.
@@ -81,7 +77,9 @@ pub fn cut_row(start: Nm, end: Nm, size: Nm, space: Nm) -> Vec<Nm> {
     let count = (length - size) / (size + space) + 1;
     let used = count * size + (count - 1) * space;
     let first = start + crate::tech::snap_down((length - used) / 2);
-    (0..count).map(|index| first + index * (size + space)).collect()
+    (0..count)
+        .map(|index| first + index * (size + space))
+        .collect()
 }
 
 #[cfg(test)]
@@ -102,11 +100,10 @@ mod tests {
     }
 
     #[test]
-    fn union_and_overlap() {
+    fn union_and_growth() {
         let a = Rect::new(0, 0, 10, 10);
         let b = Rect::new(10, 0, 20, 5);
-        assert!(!a.overlaps(&b));
         assert_eq!(a.union(&b), Rect::new(0, 0, 20, 10));
-        assert!(a.grown(5).contains(&a));
+        assert_eq!(a.grown(5), Rect::new(-5, -5, 15, 15));
     }
 }

@@ -30,7 +30,10 @@ pub fn write_views(cells: &[Cell], root: &Path) -> Result<(), String> {
             .write(&mut gds)
             .map_err(|error| format!("{}: GDS: {error}", cell.name))?;
         files.push((root.join("gds").join(format!("{}.gds", cell.name)), gds));
-        files.push((root.join("lef").join(format!("{}.lef", cell.name)), lef.into_bytes()));
+        files.push((
+            root.join("lef").join(format!("{}.lef", cell.name)),
+            lef.into_bytes(),
+        ));
         files.push((
             root.join("spice").join(format!("{}.spice", cell.name)),
             spice::cell_text(cell).into_bytes(),

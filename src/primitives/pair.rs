@@ -35,7 +35,11 @@ pub fn tiled_pair(cell: &Cell, name: &str, joined: &[&str]) -> Cell {
             }
         }
     }
-    let shared: Vec<Port> = ports.iter().filter(|port| joined.contains(&port.name.as_str())).cloned().collect();
+    let shared: Vec<Port> = ports
+        .iter()
+        .filter(|port| joined.contains(&port.name.as_str()))
+        .cloned()
+        .collect();
     ports.retain(|port| !joined.contains(&port.name.as_str()));
     ports.extend(shared);
 
@@ -98,8 +102,14 @@ mod tests {
     fn pair_ports_and_instances() {
         let switch = Switch::default().generate().unwrap();
         let pair = tiled_pair(&switch, "switch_pair", &["VSS"]);
-        assert_eq!(pair.schematic.ports, vec!["A1", "B1", "CTRL1", "A2", "B2", "CTRL2", "VSS"]);
-        assert_eq!(pair.schematic.lines, vec!["X1 A1 B1 CTRL1 VSS switch", "X2 A2 B2 CTRL2 VSS switch"]);
+        assert_eq!(
+            pair.schematic.ports,
+            vec!["A1", "B1", "CTRL1", "A2", "B2", "CTRL2", "VSS"]
+        );
+        assert_eq!(
+            pair.schematic.lines,
+            vec!["X1 A1 B1 CTRL1 VSS switch", "X2 A2 B2 CTRL2 VSS switch"]
+        );
         assert_eq!(pair.subcircuits.len(), 1);
     }
 

@@ -101,10 +101,10 @@ impl Switch {
     /// Ports in schematic order.
     pub fn ports() -> Vec<Port> {
         vec![
-            Port::new("A", Direction::InOut, PortUse::Analog, "RF terminal, drain or source"),
-            Port::new("B", Direction::InOut, PortUse::Analog, "RF terminal, source or drain"),
-            Port::new("CTRL", Direction::Input, PortUse::Signal, "gate control, high turns the switch on"),
-            Port::new("VSS", Direction::InOut, PortUse::Ground, "substrate ring and body"),
+            Port::new("A", Direction::InOut, PortUse::Analog),
+            Port::new("B", Direction::InOut, PortUse::Analog),
+            Port::new("CTRL", Direction::Input, PortUse::Signal),
+            Port::new("VSS", Direction::InOut, PortUse::Ground),
         ]
     }
 
@@ -176,18 +176,35 @@ impl Switch {
         let active = Rect::new(0, 0, self.active_length(), height);
         cell.add(Layer::Activ, active);
 
-        // Gate fingers, and the gate bus below them with its contact under the first strip
+        // Gate fingers, and the gate bus below them contacted at its left end
         let poly_top = height + GAT_C.value;
         let gate_bus_top = -GAT_C.value;
         let gate_bus_bottom = gate_bus_top - (CNT_A.value + 2 * CNT_D.value);
         for finger in 0..fingers {
             let x = finger * pitch + STRIP;
-            cell.add(Layer::GatPoly, Rect::new(x, gate_bus_bottom, x + LENGTH, poly_top));
+            cell.add(
+                Layer::GatPoly,
+                Rect::new(x, gate_bus_bottom, x + LENGTH, poly_top),
+            );
         }
+        // Place the gate contact so that the Metal1 route down from it clears the first B strip's Via1 landing in the B bus
         let gate_x = pitch + STRIP / 2 - STRIP_METAL / 2 - M1_E.value - PAD / 2;
-        let gate_contact = Rect::centred(gate_x, (gate_bus_bottom + gate_bus_top) / 2, CNT_A.value, CNT_A.value);
+        let gate_contact = Rect::centred(
+            gate_x,
+            (gate_bus_bottom + gate_bus_top) / 2,
+            CNT_A.value,
+            CNT_A.value,
+        );
         let last_gate = (fingers - 1) * pitch + STRIP + LENGTH;
-        cell.add(Layer::GatPoly, Rect::new(gate_contact.x0 - CNT_D.value, gate_bus_bottom, last_gate, gate_bus_top));
+        cell.add(
+            Layer::GatPoly,
+            Rect::new(
+                gate_contact.x0 - CNT_D.value,
+                gate_bus_bottom,
+                last_gate,
+                gate_bus_top,
+            ),
+        );
         cell.add(Layer::Cont, gate_contact);
         let gate_pad = Rect::centred(gate_contact.centre_x(), gate_contact.centre_y(), PAD, PAD);
         cell.add(Layer::Metal1, gate_pad);
@@ -195,12 +212,32 @@ impl Switch {
         // Buses, each a Metal2 plate under a Metal3 pin joined by a full Via2 array
         let bus_x0 = STRIP / 2 - STRIP_METAL / 2;
         let bus_x1 = active.x1 - STRIP / 2 + STRIP_METAL / 2;
-        let a_bus = Rect::new(bus_x0, poly_top + BUS_GAP, bus_x1, poly_top + BUS_GAP + BUS_WIDTH);
-        let b_bus = Rect::new(bus_x0, gate_bus_bottom - BUS_GAP - BUS_WIDTH, bus_x1, gate_bus_bottom - BUS_GAP);
+        let a_bus = Rect::new(
+            bus_x0,
+            poly_top + BUS_GAP,
+            bus_x1,
+            poly_top + BUS_GAP + BUS_WIDTH,
+        );
+        let b_bus = Rect::new(
+            bus_x0,
+            gate_bus_bottom - BUS_GAP - BUS_WIDTH,
+            bus_x1,
+            gate_bus_bottom - BUS_GAP,
+        );
         for bus in [a_bus, b_bus] {
             cell.add(Layer::Metal2, bus);
-            for y in cut_row(bus.y0 + VN_C1.value, bus.y1 - VN_C1.value, VN_A.value, VN_B1.value) {
-                for x in cut_row(bus.x0 + VN_C1.value, bus.x1 - VN_C1.value, VN_A.value, VN_B.value) {
+            for y in cut_row(
+                bus.y0 + VN_C1.value,
+                bus.y1 - VN_C1.value,
+                VN_A.value,
+                VN_B1.value,
+            ) {
+                for x in cut_row(
+                    bus.x0 + VN_C1.value,
+                    bus.x1 - VN_C1.value,
+                    VN_A.value,
+                    VN_B.value,
+                ) {
                     cell.add(Layer::Via2, Rect::new(x, y, x + VN_A.value, y + VN_A.value));
                 }
             }
@@ -215,18 +252,54 @@ impl Switch {
         for strip in 0..=fingers {
             let centre = strip * pitch + STRIP / 2;
             for &y in &contacts {
-                cell.add(Layer::Cont, Rect::new(centre - CNT_A.value / 2, y, centre + CNT_A.value / 2, y + CNT_A.value));
+                cell.add(
+                    Layer::Cont,
+                    Rect::new(
+                        centre - CNT_A.value / 2,
+                        y,
+                        centre + CNT_A.value / 2,
+                        y + CNT_A.value,
+                    ),
+                );
             }
             let bus = if strip % 2 == 0 { a_bus } else { b_bus };
             let run = if strip % 2 == 0 {
-                Rect::new(centre - CNT_A.value / 2, contacts_bottom, centre + CNT_A.value / 2, bus.y0)
+                Rect::new(
+                    centre - CNT_A.value / 2,
+                    contacts_bottom,
+                    centre + CNT_A.value / 2,
+                    bus.y0,
+                )
             } else {
-                Rect::new(centre - CNT_A.value / 2, bus.y1, centre + CNT_A.value / 2, contacts_top)
+                Rect::new(
+                    centre - CNT_A.value / 2,
+                    bus.y1,
+                    centre + CNT_A.value / 2,
+                    contacts_top,
+                )
             };
             cell.add(Layer::Metal1, run);
-            cell.add(Layer::Metal1, Rect::new(centre - STRIP_METAL / 2, bus.y0, centre + STRIP_METAL / 2, bus.y1));
-            for y in cut_row(bus.y0 + V1_C1.value, bus.y1 - V1_C1.value, V1_A.value, V1_B.value) {
-                for x in cut_row(centre - STRIP_METAL / 2 + V1_C1.value, centre + STRIP_METAL / 2 - V1_C1.value, V1_A.value, V1_B.value) {
+            cell.add(
+                Layer::Metal1,
+                Rect::new(
+                    centre - STRIP_METAL / 2,
+                    bus.y0,
+                    centre + STRIP_METAL / 2,
+                    bus.y1,
+                ),
+            );
+            for y in cut_row(
+                bus.y0 + V1_C1.value,
+                bus.y1 - V1_C1.value,
+                V1_A.value,
+                V1_B.value,
+            ) {
+                for x in cut_row(
+                    centre - STRIP_METAL / 2 + V1_C1.value,
+                    centre + STRIP_METAL / 2 - V1_C1.value,
+                    V1_A.value,
+                    V1_B.value,
+                ) {
                     cell.add(Layer::Via1, Rect::new(x, y, x + V1_A.value, y + V1_A.value));
                 }
             }
@@ -236,7 +309,12 @@ impl Switch {
         let poly_length = plan.resistor_length + 2 * RESISTOR_HEAD;
         let resistor_top = b_bus.y0 - BUS_GAP;
         let resistor_x0 = gate_contact.x0 - CNT_D.value;
-        let resistor = Rect::new(resistor_x0, resistor_top - RESISTOR_WIDTH, resistor_x0 + poly_length, resistor_top);
+        let resistor = Rect::new(
+            resistor_x0,
+            resistor_top - RESISTOR_WIDTH,
+            resistor_x0 + poly_length,
+            resistor_top,
+        );
         cell.add(Layer::GatPoly, resistor);
         let implant = resistor.grown(RPPD_B.value.max(RPPD_D.value));
         cell.add(Layer::PSd, implant);
@@ -251,7 +329,12 @@ impl Switch {
             ),
         );
         let contact_y = resistor.centre_y() - CNT_A.value / 2;
-        let left_contact = Rect::new(resistor.x0 + CNT_D.value, contact_y, resistor.x0 + CNT_D.value + CNT_A.value, contact_y + CNT_A.value);
+        let left_contact = Rect::new(
+            resistor.x0 + CNT_D.value,
+            contact_y,
+            resistor.x0 + CNT_D.value + CNT_A.value,
+            contact_y + CNT_A.value,
+        );
         let right_contact = left_contact.translated(poly_length - 2 * CNT_D.value - CNT_A.value, 0);
         cell.add(Layer::Cont, left_contact);
         cell.add(Layer::Cont, right_contact);
@@ -288,13 +371,28 @@ fn draw_ring(cell: &mut Cell, inner: Rect) {
         let rows = if horizontal {
             cut_row(side.x0 + corner, side.x1 - corner, CNT_A.value, CNT_B.value)
         } else {
-            cut_row(side.y0 + CNT_C.value, side.y1 - CNT_C.value, CNT_A.value, CNT_B.value)
+            cut_row(
+                side.y0 + CNT_C.value,
+                side.y1 - CNT_C.value,
+                CNT_A.value,
+                CNT_B.value,
+            )
         };
         for position in rows {
             let contact = if horizontal {
-                Rect::new(position, side.y0 + CNT_C.value, position + CNT_A.value, side.y0 + CNT_C.value + CNT_A.value)
+                Rect::new(
+                    position,
+                    side.y0 + CNT_C.value,
+                    position + CNT_A.value,
+                    side.y0 + CNT_C.value + CNT_A.value,
+                )
             } else {
-                Rect::new(side.x0 + CNT_C.value, position, side.x0 + CNT_C.value + CNT_A.value, position + CNT_A.value)
+                Rect::new(
+                    side.x0 + CNT_C.value,
+                    position,
+                    side.x0 + CNT_C.value + CNT_A.value,
+                    position + CNT_A.value,
+                )
             };
             cell.add(Layer::Cont, contact);
         }
@@ -322,7 +420,8 @@ pub fn resistor_length(ohm: f64, width: Nm) -> Nm {
 /// Resistance of an rppd body of the given length and width at a sheet resistance.
 pub fn resistor_ohm(length: Nm, width: Nm, sheet_ohm: f64) -> f64 {
     let width_m = width as f64 * 1e-9;
-    sheet_ohm * (length as f64 * 1e-9) / (width_m + RPPD_WIDTH_BIAS_M) + 2.0 * RPPD_HEAD_OHM_M / width_m
+    sheet_ohm * (length as f64 * 1e-9) / (width_m + RPPD_WIDTH_BIAS_M)
+        + 2.0 * RPPD_HEAD_OHM_M / width_m
 }
 
 #[cfg(test)]
@@ -341,7 +440,9 @@ mod tests {
 
     #[test]
     fn default_switch_is_drawn() {
-        let cell = Switch::default().generate().expect("the default switch is drawable");
+        let cell = Switch::default()
+            .generate()
+            .expect("the default switch is drawable");
         assert_eq!(cell.name, "switch");
         assert_eq!(cell.schematic.ports, vec!["A", "B", "CTRL", "VSS"]);
         assert!(cell.schematic.lines[0].contains("w=150u l=0.13u ng=30"));
@@ -351,38 +452,153 @@ mod tests {
 
     #[test]
     fn fingers_just_past_each_bound_are_refused() {
-        refused(Switch { fingers: 1, width_nm: 10_000, ..Switch::default() }, "fingers");
-        refused(Switch { fingers: 65, width_nm: 130_000, ..Switch::default() }, "fingers");
-        assert!(Switch { fingers: 2, width_nm: 10_000, ..Switch::default() }.generate().is_ok());
-        assert!(Switch { fingers: 64, width_nm: 128_000, ..Switch::default() }.generate().is_ok());
+        refused(
+            Switch {
+                fingers: 1,
+                width_nm: 10_000,
+                ..Switch::default()
+            },
+            "fingers",
+        );
+        refused(
+            Switch {
+                fingers: 65,
+                width_nm: 130_000,
+                ..Switch::default()
+            },
+            "fingers",
+        );
+        assert!(
+            Switch {
+                fingers: 2,
+                width_nm: 10_000,
+                ..Switch::default()
+            }
+            .generate()
+            .is_ok()
+        );
+        assert!(
+            Switch {
+                fingers: 64,
+                width_nm: 128_000,
+                ..Switch::default()
+            }
+            .generate()
+            .is_ok()
+        );
     }
 
     #[test]
     fn width_just_past_each_bound_is_refused() {
-        refused(Switch { width_nm: 9_990, fingers: 2, ..Switch::default() }, "width_nm");
-        refused(Switch { width_nm: 400_050, fingers: 45, ..Switch::default() }, "width_nm");
-        assert!(Switch { width_nm: 400_000, fingers: 40, ..Switch::default() }.generate().is_ok());
+        refused(
+            Switch {
+                width_nm: 9_990,
+                fingers: 2,
+                ..Switch::default()
+            },
+            "width_nm",
+        );
+        refused(
+            Switch {
+                width_nm: 400_050,
+                fingers: 45,
+                ..Switch::default()
+            },
+            "width_nm",
+        );
+        assert!(
+            Switch {
+                width_nm: 400_000,
+                fingers: 40,
+                ..Switch::default()
+            }
+            .generate()
+            .is_ok()
+        );
     }
 
     #[test]
     fn finger_width_just_past_each_bound_is_refused() {
-        refused(Switch { width_nm: 19_900, fingers: 20, ..Switch::default() }, "width_nm");
-        refused(Switch { width_nm: 30_015, fingers: 3, ..Switch::default() }, "width_nm");
-        assert!(Switch { width_nm: 20_000, fingers: 20, ..Switch::default() }.generate().is_ok());
-        assert!(Switch { width_nm: 30_000, fingers: 3, ..Switch::default() }.generate().is_ok());
+        refused(
+            Switch {
+                width_nm: 19_900,
+                fingers: 20,
+                ..Switch::default()
+            },
+            "width_nm",
+        );
+        refused(
+            Switch {
+                width_nm: 30_015,
+                fingers: 3,
+                ..Switch::default()
+            },
+            "width_nm",
+        );
+        assert!(
+            Switch {
+                width_nm: 20_000,
+                fingers: 20,
+                ..Switch::default()
+            }
+            .generate()
+            .is_ok()
+        );
+        assert!(
+            Switch {
+                width_nm: 30_000,
+                fingers: 3,
+                ..Switch::default()
+            }
+            .generate()
+            .is_ok()
+        );
     }
 
     #[test]
     fn width_off_the_finger_grid_is_refused() {
-        refused(Switch { width_nm: 150_010, fingers: 30, ..Switch::default() }, "width_nm");
+        refused(
+            Switch {
+                width_nm: 150_010,
+                fingers: 30,
+                ..Switch::default()
+            },
+            "width_nm",
+        );
     }
 
     #[test]
     fn gate_resistance_just_past_each_bound_is_refused() {
-        refused(Switch { gate_ohm: 9_999, ..Switch::default() }, "gate_ohm");
-        refused(Switch { gate_ohm: 50_001, ..Switch::default() }, "gate_ohm");
-        assert!(Switch { gate_ohm: 10_000, ..Switch::default() }.generate().is_ok());
-        assert!(Switch { gate_ohm: 50_000, ..Switch::default() }.generate().is_ok());
+        refused(
+            Switch {
+                gate_ohm: 9_999,
+                ..Switch::default()
+            },
+            "gate_ohm",
+        );
+        refused(
+            Switch {
+                gate_ohm: 50_001,
+                ..Switch::default()
+            },
+            "gate_ohm",
+        );
+        assert!(
+            Switch {
+                gate_ohm: 10_000,
+                ..Switch::default()
+            }
+            .generate()
+            .is_ok()
+        );
+        assert!(
+            Switch {
+                gate_ohm: 50_000,
+                ..Switch::default()
+            }
+            .generate()
+            .is_ok()
+        );
     }
 
     #[test]
@@ -435,7 +651,10 @@ mod tests {
             power += 2.0 * current * current * segment;
         }
         let closed_form = bus_ohm(16_000, 2_000);
-        assert!((power - closed_form).abs() < 0.01 * closed_form, "ladder {power} against {closed_form}");
+        assert!(
+            (power - closed_form).abs() < 0.01 * closed_form,
+            "ladder {power} against {closed_form}"
+        );
     }
 
     #[test]
