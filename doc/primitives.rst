@@ -158,6 +158,37 @@ The gate resistance agrees with the generator's hand formula within 2 %: 11.78 k
 
 signoff also plants ``tests/faults/halved_gate_resistor.patch`` in a copy of the project. The patch draws the gate resistor for half its resistance, and the gate resistance row catches it with 5.3 kohm at fast_cold.
 
+Crossings
+~~~~~~~~~
+
+The switch bench was also run once at the crossings that the specification's ranges allow, outside CI, on the extracted switch. Each command is ``signoff sim signoff/primitives.toml switch`` with the options in the first column.
+
+.. list-table:: Extracted switch at the crossings
+   :header-rows: 1
+
+   * - Options
+     - Process, resistors, supply, temperature
+     - On resistance
+     - A to B, off
+     - Gate resistance
+   * - ``--corner slow_hot --at temp=-40``
+     - ss, wcs, 1.08 V, -40 C
+     - 5.49 ohm
+     - 48.7 fF
+     - 12.8 kohm
+   * - ``--corner fast_cold --at temp=125``
+     - ff, bcs, 1.32 V, 125 C
+     - 5.36 ohm
+     - 49.2 fF
+     - 10.8 kohm
+   * - ``--corner fast_cold --at temp=125 --at vdd=1.08``
+     - ff, bcs, 1.08 V, 125 C
+     - 6.40 ohm
+     - 49.2 fF
+     - 10.8 kohm
+
+Every row of the switch holds there. The resistor corner moves only the gate resistor, whose lowest figure, 10.5 kohm, comes with res_bcs at -40 C in fast_cold itself. Passives at the opposite extreme from the transistors were not run, because ``--at`` does not reach the resistor corner; for the switch they move only the gate resistor, which the corners above already bound.
+
 Switch pair
 -----------
 
