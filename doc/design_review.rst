@@ -87,3 +87,30 @@ signoff extracts the switch with Magic, whose wiring resistors carry no temperat
      - 7.21 ohm
 
 The run used signoff's own slow_hot deck and extracted netlist from ``signoff sim signoff/primitives.toml switch --corner slow_hot``, with the ``Rw`` lines of the netlist scaled. The switch's on-resistance row is set above the scaled figure, so the gap does not hide a miss of that row. The case stays open for the line, whose own extraction must carry the coefficients.
+
+The varactor curve behind case 3
+--------------------------------
+
+The varactor is not built yet, so the case was checked on one varactor node alone: sg13_lv_nmos w = 15 um in 15 fingers, l = 0.3 um, drain and source on the line at 0 V, the gate swept from 0 V to VDD in 10 mV steps, and the capacitance read as Im(Y)/w of the line port at 1 GHz. This size swings the node by 48.7 fF at tt, close to the plan's 48 fF. The run was made outside the repository, and its deck is not committed because the cell it stands for does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Change from 0 V to VDD
+     - Share in the steepest 0.2 V
+     - Steepest slope
+   * - tt, 27 C
+     - 48.7 fF
+     - 64 %, from 0.25 to 0.45 V
+     - 212 fF/V at 0.33 V
+   * - ff, -40 C
+     - 51.5 fF
+     - 70 %, from 0.24 to 0.44 V
+     - 273 fF/V at 0.31 V
+   * - ss, 125 C
+     - 45.8 fF
+     - 57 %, from 0.23 to 0.43 V
+     - 161 fF/V at 0.31 V
+
+The case holds. About two thirds of the change falls in 0.2 V around the threshold, where the slope is five times its average over the sweep, and the curve is steepest at -40 C. The cold temperature causes this, not the fast process: tt at -40 C peaks at 267 fF/V. The iip3 bench must therefore visit this region, as its pending row says.
