@@ -428,6 +428,27 @@ pub fn resistor_ohm(length: Nm, width: Nm, sheet_ohm: f64) -> f64 {
 mod tests {
     use super::*;
 
+    fn sized(width_nm: Nm, fingers: i64) -> Switch {
+        Switch {
+            width_nm,
+            fingers,
+            ..Switch::default()
+        }
+    }
+
+    fn with_gate(gate_ohm: i64) -> Switch {
+        Switch {
+            gate_ohm,
+            ..Switch::default()
+        }
+    }
+
+    fn drawn(switch: Switch) {
+        if let Err(error) = switch.generate() {
+            panic!("{switch:?} was refused: {error}");
+        }
+    }
+
     fn refused(switch: Switch, parameter: &str) {
         match switch.generate() {
             Err(error) => {
@@ -452,153 +473,38 @@ mod tests {
 
     #[test]
     fn fingers_just_past_each_bound_are_refused() {
-        refused(
-            Switch {
-                fingers: 1,
-                width_nm: 10_000,
-                ..Switch::default()
-            },
-            "fingers",
-        );
-        refused(
-            Switch {
-                fingers: 65,
-                width_nm: 130_000,
-                ..Switch::default()
-            },
-            "fingers",
-        );
-        assert!(
-            Switch {
-                fingers: 2,
-                width_nm: 10_000,
-                ..Switch::default()
-            }
-            .generate()
-            .is_ok()
-        );
-        assert!(
-            Switch {
-                fingers: 64,
-                width_nm: 128_000,
-                ..Switch::default()
-            }
-            .generate()
-            .is_ok()
-        );
+        refused(sized(10_000, 1), "fingers");
+        refused(sized(130_000, 65), "fingers");
+        drawn(sized(10_000, 2));
+        drawn(sized(128_000, 64));
     }
 
     #[test]
     fn width_just_past_each_bound_is_refused() {
-        refused(
-            Switch {
-                width_nm: 9_990,
-                fingers: 2,
-                ..Switch::default()
-            },
-            "width_nm",
-        );
-        refused(
-            Switch {
-                width_nm: 400_050,
-                fingers: 45,
-                ..Switch::default()
-            },
-            "width_nm",
-        );
-        assert!(
-            Switch {
-                width_nm: 400_000,
-                fingers: 40,
-                ..Switch::default()
-            }
-            .generate()
-            .is_ok()
-        );
+        refused(sized(9_990, 2), "width_nm");
+        refused(sized(400_050, 45), "width_nm");
+        drawn(sized(400_000, 40));
     }
 
     #[test]
     fn finger_width_just_past_each_bound_is_refused() {
-        refused(
-            Switch {
-                width_nm: 19_900,
-                fingers: 20,
-                ..Switch::default()
-            },
-            "width_nm",
-        );
-        refused(
-            Switch {
-                width_nm: 30_015,
-                fingers: 3,
-                ..Switch::default()
-            },
-            "width_nm",
-        );
-        assert!(
-            Switch {
-                width_nm: 20_000,
-                fingers: 20,
-                ..Switch::default()
-            }
-            .generate()
-            .is_ok()
-        );
-        assert!(
-            Switch {
-                width_nm: 30_000,
-                fingers: 3,
-                ..Switch::default()
-            }
-            .generate()
-            .is_ok()
-        );
+        refused(sized(19_900, 20), "width_nm");
+        refused(sized(30_015, 3), "width_nm");
+        drawn(sized(20_000, 20));
+        drawn(sized(30_000, 3));
     }
 
     #[test]
     fn width_off_the_finger_grid_is_refused() {
-        refused(
-            Switch {
-                width_nm: 150_010,
-                fingers: 30,
-                ..Switch::default()
-            },
-            "width_nm",
-        );
+        refused(sized(150_010, 30), "width_nm");
     }
 
     #[test]
     fn gate_resistance_just_past_each_bound_is_refused() {
-        refused(
-            Switch {
-                gate_ohm: 9_999,
-                ..Switch::default()
-            },
-            "gate_ohm",
-        );
-        refused(
-            Switch {
-                gate_ohm: 50_001,
-                ..Switch::default()
-            },
-            "gate_ohm",
-        );
-        assert!(
-            Switch {
-                gate_ohm: 10_000,
-                ..Switch::default()
-            }
-            .generate()
-            .is_ok()
-        );
-        assert!(
-            Switch {
-                gate_ohm: 50_000,
-                ..Switch::default()
-            }
-            .generate()
-            .is_ok()
-        );
+        refused(with_gate(9_999), "gate_ohm");
+        refused(with_gate(50_001), "gate_ohm");
+        drawn(with_gate(10_000));
+        drawn(with_gate(50_000));
     }
 
     #[test]
