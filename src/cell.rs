@@ -89,6 +89,25 @@ impl Cell {
         });
     }
 
+    /// Fill an area with square cuts, kept `enclosure` inside its edges, spaced `space_x` across and `space_y` up.
+    pub fn add_cut_array(
+        &mut self,
+        layer: Layer,
+        area: Rect,
+        enclosure: i64,
+        size: i64,
+        space_x: i64,
+        space_y: i64,
+    ) {
+        for y in crate::geometry::cut_row(area.y0 + enclosure, area.y1 - enclosure, size, space_y) {
+            for x in
+                crate::geometry::cut_row(area.x0 + enclosure, area.x1 - enclosure, size, space_x)
+            {
+                self.add(layer, Rect::new(x, y, x + size, y + size));
+            }
+        }
+    }
+
     /// Bounding box of every shape.
     pub fn bounds(&self) -> Rect {
         let mut shapes = self.shapes.iter();

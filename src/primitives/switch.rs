@@ -226,21 +226,14 @@ impl Switch {
         );
         for bus in [a_bus, b_bus] {
             cell.add(Layer::Metal2, bus);
-            for y in cut_row(
-                bus.y0 + VN_C1.value,
-                bus.y1 - VN_C1.value,
+            cell.add_cut_array(
+                Layer::Via2,
+                bus,
+                VN_C1.value,
                 VN_A.value,
+                VN_B.value,
                 VN_B1.value,
-            ) {
-                for x in cut_row(
-                    bus.x0 + VN_C1.value,
-                    bus.x1 - VN_C1.value,
-                    VN_A.value,
-                    VN_B.value,
-                ) {
-                    cell.add(Layer::Via2, Rect::new(x, y, x + VN_A.value, y + VN_A.value));
-                }
-            }
+            );
         }
         cell.add_pin("A", Layer::Metal3, a_bus);
         cell.add_pin("B", Layer::Metal3, b_bus);
@@ -279,30 +272,21 @@ impl Switch {
                 )
             };
             cell.add(Layer::Metal1, run);
-            cell.add(
-                Layer::Metal1,
-                Rect::new(
-                    centre - STRIP_METAL / 2,
-                    bus.y0,
-                    centre + STRIP_METAL / 2,
-                    bus.y1,
-                ),
+            let landing = Rect::new(
+                centre - STRIP_METAL / 2,
+                bus.y0,
+                centre + STRIP_METAL / 2,
+                bus.y1,
             );
-            for y in cut_row(
-                bus.y0 + V1_C1.value,
-                bus.y1 - V1_C1.value,
+            cell.add(Layer::Metal1, landing);
+            cell.add_cut_array(
+                Layer::Via1,
+                landing,
+                V1_C1.value,
                 V1_A.value,
                 V1_B.value,
-            ) {
-                for x in cut_row(
-                    centre - STRIP_METAL / 2 + V1_C1.value,
-                    centre + STRIP_METAL / 2 - V1_C1.value,
-                    V1_A.value,
-                    V1_B.value,
-                ) {
-                    cell.add(Layer::Via1, Rect::new(x, y, x + V1_A.value, y + V1_A.value));
-                }
-            }
+                V1_B.value,
+            );
         }
 
         // Gate resistor below the B bus, its gate end under the gate contact
