@@ -48,6 +48,6 @@ pub fn within(
 /// Every delivered cell, built from the switch's parameters.
 pub fn library(switch: &switch::Switch) -> Result<Vec<crate::cell::Cell>, ParameterError> {
     let switch = switch.generate()?;
-    let switch_pair = pair::tiled_pair(&switch, "switch_pair", &["VSS"]);
+    let switch_pair = pair::tiled_pair(&switch, "switch_pair", &["VSS"], switch::RING_OVERLAP);
     Ok(vec![switch, switch_pair])
 }

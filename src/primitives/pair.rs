@@ -1,12 +1,6 @@
 //! Tiled pair of a primitive
 
 use crate::cell::{Cell, Port, Subcircuit};
-use crate::tech::PSD_C1;
-
-use super::switch::RING_WIDTH;
-
-/// Overlap of two neighbours: their shared substrate ring with its pSD.
-pub const RING_OVERLAP: i64 = RING_WIDTH + 2 * PSD_C1.value;
 
 fn renamed(name: &str, copy: usize, joined: &[&str]) -> String {
     if joined.contains(&name) {
@@ -16,11 +10,11 @@ fn renamed(name: &str, copy: usize, joined: &[&str]) -> String {
     }
 }
 
-/// Place two copies of a ringed cell side by side on one shared ring side.
+/// Place two copies of a ringed cell side by side, overlapping by `overlap` so that they share one ring side.
 ///
 /// Ports named in `joined` are shared; every other port gets the suffix 1 or 2.
-pub fn tiled_pair(cell: &Cell, name: &str, joined: &[&str]) -> Cell {
-    let step = cell.bounds().width() - RING_OVERLAP;
+pub fn tiled_pair(cell: &Cell, name: &str, joined: &[&str], overlap: i64) -> Cell {
+    let step = cell.bounds().width() - overlap;
 
     // Ports
     let mut ports: Vec<Port> = Vec::new();
@@ -89,19 +83,18 @@ pub fn tiled_pair(cell: &Cell, name: &str, joined: &[&str]) -> Cell {
             });
         }
     }
-    pair.shapes.dedup();
     pair
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::primitives::switch::Switch;
+    use crate::primitives::switch::{RING_OVERLAP, Switch};
 
     #[test]
     fn pair_ports_and_instances() {
         let switch = Switch::default().generate().unwrap();
-        let pair = tiled_pair(&switch, "switch_pair", &["VSS"]);
+        let pair = tiled_pair(&switch, "switch_pair", &["VSS"], RING_OVERLAP);
         assert_eq!(
             pair.schematic.ports,
             vec!["A1", "B1", "CTRL1", "A2", "B2", "CTRL2", "VSS"]
@@ -116,7 +109,7 @@ mod tests {
     #[test]
     fn pair_shares_one_ring_side() {
         let switch = Switch::default().generate().unwrap();
-        let pair = tiled_pair(&switch, "switch_pair", &["VSS"]);
+        let pair = tiled_pair(&switch, "switch_pair", &["VSS"], RING_OVERLAP);
         let single = switch.bounds();
         let both = pair.bounds();
         assert_eq!(both.width(), 2 * single.width() - RING_OVERLAP);

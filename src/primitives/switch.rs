@@ -20,6 +20,9 @@ pub const BUS_WIDTH: Nm = 2_000;
 /// Width of the substrate ring's Activ and Metal1.
 pub const RING_WIDTH: Nm = 300;
 
+/// Overlap of two switches tiled side by side: their shared ring side with its pSD.
+pub const RING_OVERLAP: Nm = RING_WIDTH + 2 * PSD_C1.value;
+
 /// Space between the gate, the buses and the resistor, wide enough for every rule between them.
 pub const BUS_GAP: Nm = 400;
 
