@@ -38,11 +38,22 @@ impl Port {
     }
 }
 
-/// A drawn rectangle.
+/// A drawn rectangle, on the drawing purpose unless it marks a device's pin.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
 pub struct Shape {
     pub layer: Layer,
+    pub purpose: i16,
     pub rect: Rect,
+}
+
+/// A text that marks a device for the kit's LVS deck, not a port.
+#[derive(Debug, Clone, PartialEq, Eq, Hash)]
+pub struct Text {
+    pub layer: Layer,
+    pub purpose: i16,
+    pub x: i64,
+    pub y: i64,
+    pub string: String,
 }
 
 /// A pin: a drawn metal rectangle that carries a port's label.
@@ -69,14 +80,67 @@ pub struct Cell {
     pub ports: Vec<Port>,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    pub texts: Vec<Text>,
     pub schematic: Subcircuit,
     /// Subcircuits that the schematic instantiates, written ahead of it.
     pub subcircuits: Vec<Subcircuit>,
 }
 
 impl Cell {
+    /// Start a cell with no shapes.
+    pub fn new(name: &str, ports: Vec<Port>, schematic: Subcircuit) -> Cell {
+        Cell {
+            name: name.to_string(),
+            ports,
+            shapes: Vec::new(),
+            pins: Vec::new(),
+            texts: Vec::new(),
+            schematic,
+            subcircuits: Vec::new(),
+        }
+    }
+
     pub fn add(&mut self, layer: Layer, rect: Rect) {
-        self.shapes.push(Shape { layer, rect });
+        self.add_marked(layer, crate::tech::purpose::DRAWING, rect);
+    }
+
+    pub fn add_marked(&mut self, layer: Layer, purpose: i16, rect: Rect) {
+        self.shapes.push(Shape {
+            layer,
+            purpose,
+            rect,
+        });
+    }
+
+    pub fn add_text(&mut self, layer: Layer, purpose: i16, x: i64, y: i64, string: &str) {
+        self.texts.push(Text {
+            layer,
+            purpose,
+            x,
+            y,
+            string: string.to_string(),
+        });
+    }
+
+    /// Copy every shape, pin and text of another cell, moved by an offset, with its ports renamed.
+    pub fn place(&mut self, other: &Cell, dx: i64, dy: i64, rename: impl Fn(&str) -> String) {
+        for shape in &other.shapes {
+            self.add_marked(shape.layer, shape.purpose, shape.rect.translated(dx, dy));
+        }
+        for pin in &other.pins {
+            self.pins.push(Pin {
+                port: rename(&pin.port),
+                layer: pin.layer,
+                rect: pin.rect.translated(dx, dy),
+            });
+        }
+        for text in &other.texts {
+            self.texts.push(Text {
+                x: text.x + dx,
+                y: text.y + dy,
+                ..text.clone()
+            });
+        }
     }
 
     /// Draw a pin's metal and record the pin.
@@ -127,6 +191,10 @@ impl Cell {
         }
         for pin in &mut self.pins {
             pin.rect = pin.rect.translated(dx, dy);
+        }
+        for text in &mut self.texts {
+            text.x += dx;
+            text.y += dy;
         }
     }
 }

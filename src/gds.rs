@@ -53,10 +53,19 @@ pub fn structure(cell: &Cell) -> GdsStruct {
 
     // Shapes
     for shape in &cell.shapes {
-        structure.elems.push(boundary(
-            shape.layer.number(),
-            purpose::DRAWING,
-            &shape.rect,
+        structure
+            .elems
+            .push(boundary(shape.layer.number(), shape.purpose, &shape.rect));
+    }
+
+    // Device texts
+    for mark in &cell.texts {
+        structure.elems.push(text(
+            mark.layer.number(),
+            mark.purpose,
+            mark.x,
+            mark.y,
+            &mark.string,
         ));
     }
 

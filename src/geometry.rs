@@ -82,6 +82,77 @@ pub fn cut_row(start: Nm, end: Nm, size: Nm, space: Nm) -> Vec<Nm> {
         .collect()
 }
 
+/// Count the holes in the union of rectangles: the empty regions that they enclose.
+///
+/// The plane is cut into cells along every rectangle edge, the empty cells reached from outside are
+/// flooded, and each other group of empty cells is one hole.
+pub fn holes(rects: &[Rect]) -> usize {
+    if rects.is_empty() {
+        return 0;
+    }
+
+    // Cut the plane along every edge, with a border of empty cells
+    let mut xs: Vec<Nm> = rects.iter().flat_map(|rect| [rect.x0, rect.x1]).collect();
+    let mut ys: Vec<Nm> = rects.iter().flat_map(|rect| [rect.y0, rect.y1]).collect();
+    for values in [&mut xs, &mut ys] {
+        let low = *values.iter().min().unwrap();
+        let high = *values.iter().max().unwrap();
+        values.extend([low - 1, high + 1]);
+        values.sort_unstable();
+        values.dedup();
+    }
+    let (columns, rows) = (xs.len() - 1, ys.len() - 1);
+
+    // Mark the filled cells
+    let mut filled = vec![false; columns * rows];
+    for rect in rects {
+        let x0 = xs.binary_search(&rect.x0).unwrap();
+        let x1 = xs.binary_search(&rect.x1).unwrap();
+        let y0 = ys.binary_search(&rect.y0).unwrap();
+        let y1 = ys.binary_search(&rect.y1).unwrap();
+        for row in y0..y1 {
+            for column in x0..x1 {
+                filled[row * columns + column] = true;
+            }
+        }
+    }
+
+    // Flood each group of empty cells, the outside first
+    let mut seen = filled.clone();
+    let mut groups = 0;
+    for start in std::iter::once(0).chain(0..columns * rows) {
+        if seen[start] {
+            continue;
+        }
+        groups += 1;
+        let mut stack = vec![start];
+        seen[start] = true;
+        while let Some(cell) = stack.pop() {
+            let (row, column) = (cell / columns, cell % columns);
+            let mut next = Vec::with_capacity(4);
+            if column > 0 {
+                next.push(cell - 1);
+            }
+            if column + 1 < columns {
+                next.push(cell + 1);
+            }
+            if row > 0 {
+                next.push(cell - columns);
+            }
+            if row + 1 < rows {
+                next.push(cell + columns);
+            }
+            for neighbour in next {
+                if !seen[neighbour] {
+                    seen[neighbour] = true;
+                    stack.push(neighbour);
+                }
+            }
+        }
+    }
+    groups - 1
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -97,6 +168,35 @@ mod tests {
     #[test]
     fn cut_row_too_short_is_empty() {
         assert!(cut_row(0, 150, 160, 180).is_empty());
+    }
+
+    #[test]
+    fn holes_counts_closed_rings_only() {
+        let ring = [
+            Rect::new(0, 0, 100, 10),
+            Rect::new(0, 90, 100, 100),
+            Rect::new(0, 0, 10, 100),
+            Rect::new(90, 0, 100, 100),
+        ];
+        assert_eq!(holes(&ring), 1);
+        assert_eq!(holes(&ring[..3]), 0);
+
+        // Cut the bottom side, then join it again by a touching piece
+        let mut cut = vec![
+            Rect::new(0, 0, 40, 10),
+            Rect::new(50, 0, 100, 10),
+            ring[1],
+            ring[2],
+            ring[3],
+        ];
+        assert_eq!(holes(&cut), 0);
+        cut.push(Rect::new(40, 0, 50, 10));
+        assert_eq!(holes(&cut), 1);
+
+        // Count two rings side by side, and a ring touching another only at a corner
+        let right: Vec<Rect> = ring.iter().map(|rect| rect.translated(200, 0)).collect();
+        assert_eq!(holes(&[ring.to_vec(), right].concat()), 2);
+        assert_eq!(holes(&[]), 0);
     }
 
     #[test]

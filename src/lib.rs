@@ -12,17 +12,20 @@ use std::fs;
 use std::path::Path;
 
 use cell::Cell;
-use primitives::switch::Switch;
+use primitives::Library;
 
 /// Build the library and write its views under `root`, or write nothing when a parameter is refused.
-pub fn build(switch: &Switch, root: &Path) -> Result<(), String> {
-    let cells = primitives::library(switch).map_err(|error| error.to_string())?;
+pub fn build(parameters: &Library, root: &Path) -> Result<(), String> {
+    let cells = primitives::library(parameters).map_err(|error| error.to_string())?;
     write_views(&cells, root)
 }
 
-/// Write every view of every cell under `root`, after all cells were built.
+/// Write every view of every cell under `root`, and the models the cells need, after all cells were built.
 pub fn write_views(cells: &[Cell], root: &Path) -> Result<(), String> {
-    let mut files = Vec::new();
+    let mut files = vec![(
+        root.join("models").join("inductor2.spice"),
+        primitives::spiral::model_text().into_bytes(),
+    )];
     for cell in cells {
         let lef = lef::cell_text(cell).map_err(|error| format!("{}: LEF: {error}", cell.name))?;
         let mut gds = Vec::new();

@@ -3,7 +3,7 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: suwline [--out FOLDER]\n\nWrites the GDS, LEF and SPICE views of every cell into FOLDER/gds, FOLDER/lef and FOLDER/spice (default build).";
+const USAGE: &str = "usage: suwline [--out FOLDER]\n\nWrites the GDS, LEF and SPICE views of every cell into FOLDER/gds, FOLDER/lef and FOLDER/spice, and the spiral model into FOLDER/models (default build).";
 
 fn main() -> ExitCode {
     let mut out = PathBuf::from("build");
@@ -28,7 +28,7 @@ fn main() -> ExitCode {
         }
     }
 
-    match suwline::build(&suwline::primitives::switch::Switch::default(), &out) {
+    match suwline::build(&suwline::primitives::Library::default(), &out) {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {
             eprintln!("suwline: {error}");

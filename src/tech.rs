@@ -28,10 +28,12 @@ pub enum Layer {
     TopMetal1,
     TopVia2,
     TopMetal2,
+    Ind,
+    Text,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 19] = [
+    pub const ALL: [Layer; 21] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -51,6 +53,8 @@ impl Layer {
         Layer::TopMetal1,
         Layer::TopVia2,
         Layer::TopMetal2,
+        Layer::Ind,
+        Layer::Text,
     ];
 
     /// Name in the kit's layer properties and LEF.
@@ -75,6 +79,8 @@ impl Layer {
             Layer::TopMetal1 => "TopMetal1",
             Layer::TopVia2 => "TopVia2",
             Layer::TopMetal2 => "TopMetal2",
+            Layer::Ind => "IND",
+            Layer::Text => "TEXT",
         }
     }
 
@@ -100,6 +106,8 @@ impl Layer {
             Layer::TopMetal1 => 126,
             Layer::TopVia2 => 133,
             Layer::TopMetal2 => 134,
+            Layer::Ind => 27,
+            Layer::Text => 63,
         }
     }
 
@@ -171,6 +179,16 @@ rules! {
     VN_B = "Vn_b", 220;
     VN_B1 = "Vn_b1", 290;
     VN_C1 = "Vn_c1", 50;
+    M1_A = "M1_a", 160;
+    M1_B = "M1_b", 180;
+    TM1_A = "TM1_a", 1640;
+    TM1_B = "TM1_b", 1640;
+    TV2_A = "TV2_a", 900;
+    TV2_B = "TV2_b", 1060;
+    TV2_C = "TV2_c", 500;
+    TV2_D = "TV2_d", 500;
+    TM2_A = "TM2_a", 2000;
+    TM2_B = "TM2_b", 2000;
 }
 
 /// Sheet resistance of rppd at the typical corner, ohm per square (cornerRES.lib, rsh_rppd).
@@ -187,6 +205,27 @@ pub const RPPD_WIDTH_BIAS_M: f64 = 0.006e-6;
 
 /// Sheet resistance of Metal2 to Metal5 at 27 C, ohm per square.
 pub const METAL_THIN_SHEET_OHM: f64 = 0.088;
+
+/// Sheet resistance of TopMetal1 and TopMetal2 at 27 C, ohm per square (sg13g2_typ.itf, RPSQ).
+pub const TOP_METAL1_SHEET_OHM: f64 = 0.018;
+pub const TOP_METAL2_SHEET_OHM: f64 = 0.011;
+
+/// Resistance of one TopVia2 cut, ohm (sg13g2_typ.itf, RPV).
+pub const TOP_VIA2_OHM: f64 = 1.1;
+
+/// Thickness of TopMetal2, metre (sg13g2_typ.itf).
+pub const TOP_METAL2_THICKNESS_M: f64 = 3.0e-6;
+
+/// Linear and quadratic temperature coefficients of the kit's extracted aluminium wiring (resistors_mod.lib, Rparasitic).
+pub const METAL_TC1: f64 = 0.00353;
+pub const METAL_TC2: f64 = 0.0;
+
+/// Oxide from the top of Metal1 to the bottom of TopMetal2, and from TopMetal1 to TopMetal2, metre (sg13g2_typ.itf).
+pub const METAL1_TO_TOP_METAL2_M: f64 = 9.73e-6;
+pub const TOP_METAL1_TO_TOP_METAL2_M: f64 = 2.8e-6;
+
+/// Relative permittivity of the inter-metal oxide (sg13g2_typ.itf).
+pub const OXIDE_PERMITTIVITY: f64 = 4.1;
 
 /// Snap a length up to the manufacturing grid.
 pub fn snap_up(value: Nm) -> Nm {

@@ -1,6 +1,8 @@
 //! Layout primitives
 
 pub mod pair;
+pub mod shield;
+pub mod spiral;
 pub mod switch;
 
 use std::fmt;
@@ -45,9 +47,28 @@ pub fn within(
     Ok(())
 }
 
-/// Every delivered cell, built from the switch's parameters.
-pub fn library(switch: &switch::Switch) -> Result<Vec<crate::cell::Cell>, ParameterError> {
-    let switch = switch.generate()?;
+/// Parameters of every delivered primitive.
+#[derive(Debug, Clone, Default, PartialEq, Eq, Hash)]
+pub struct Library {
+    pub switch: switch::Switch,
+    pub spiral: spiral::Spiral,
+    pub shield: shield::Shield,
+}
+
+/// Every delivered cell, each alone and in a tiled pair.
+pub fn library(parameters: &Library) -> Result<Vec<crate::cell::Cell>, ParameterError> {
+    let switch = parameters.switch.generate()?;
+    let spiral = parameters.spiral.generate()?;
+    let shield = parameters.shield.generate()?;
     let switch_pair = pair::tiled_pair(&switch, "switch_pair", &["VSS"], switch::RING_OVERLAP);
-    Ok(vec![switch, switch_pair])
+    let spiral_pair = pair::tiled_pair(&spiral, "spiral_pair", &["VSS"], shield::FRAME_OVERLAP);
+    let shield_pair = pair::tiled_pair(&shield, "shield_pair", &["VSS"], shield::FRAME_OVERLAP);
+    Ok(vec![
+        switch,
+        switch_pair,
+        spiral,
+        spiral_pair,
+        shield,
+        shield_pair,
+    ])
 }

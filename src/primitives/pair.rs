@@ -62,26 +62,11 @@ pub fn tiled_pair(cell: &Cell, name: &str, joined: &[&str], overlap: i64) -> Cel
     subcircuits.push(cell.schematic.clone());
 
     // Layout
-    let mut pair = Cell {
-        name: name.to_string(),
-        ports,
-        shapes: Vec::new(),
-        pins: Vec::new(),
-        schematic,
-        subcircuits,
-    };
+    let mut pair = Cell::new(name, ports, schematic);
+    pair.subcircuits = subcircuits;
     for copy in 1..=2 {
         let dx = (copy as i64 - 1) * step;
-        for shape in &cell.shapes {
-            pair.add(shape.layer, shape.rect.translated(dx, 0));
-        }
-        for pin in &cell.pins {
-            pair.pins.push(crate::cell::Pin {
-                port: renamed(&pin.port, copy, joined),
-                layer: pin.layer,
-                rect: pin.rect.translated(dx, 0),
-            });
-        }
+        pair.place(cell, dx, 0, |port| renamed(port, copy, joined));
     }
     pair
 }

@@ -114,14 +114,7 @@ impl Switch {
     /// Build the switch with all its views.
     pub fn generate(&self) -> Result<Cell, ParameterError> {
         let plan = self.check()?;
-        let mut cell = Cell {
-            name: CELL.to_string(),
-            ports: Switch::ports(),
-            shapes: Vec::new(),
-            pins: Vec::new(),
-            schematic: self.schematic(&plan),
-            subcircuits: Vec::new(),
-        };
+        let mut cell = Cell::new(CELL, Switch::ports(), self.schematic(&plan));
         self.draw(&plan, &mut cell);
         cell.normalise();
         Ok(cell)
