@@ -5,11 +5,12 @@ PYTHON ?= python3
 
 .PHONY: all views test rust-test python-test signoff update-views clean
 
-# Build every view of every cell into build/
+# Build every view of every cell into build/, and extract the cells that hold spirals
 all: views
 
 views:
 	$(CARGO) run --release --quiet -- --out build
+	PYTHONPATH=python $(PYTHON) -m suwline.extraction --gds build/gds --out build/extracted spiral spiral_pair
 
 # Run the Rust and Python tests
 test: rust-test python-test
@@ -24,11 +25,12 @@ python-test:
 signoff: views
 	signoff run signoff/primitives.toml
 
-# Copy the built SPICE and LEF views of the signed-off cells into views/
+# Copy the built SPICE, LEF and model views of the signed-off cells into views/
 update-views: views
-	mkdir -p views/spice views/lef
+	mkdir -p views/spice views/lef views/models
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
+	cp build/models/*.spice views/models/
 
 clean:
 	rm -rf build
