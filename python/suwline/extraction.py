@@ -72,6 +72,8 @@ def cut_copy(gds, cell_name, folder):
 
     Returns the copy's path and, per spiral, its sizes and the labels on the two sides of its cut.
     """
+    if not Path(gds).is_file():
+        raise ExtractionError(f"{gds}: no such file; make writes the layout")
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(cell_name)
