@@ -19,3 +19,25 @@ Each is a subcircuit named `switch` or `switch_pair` of ideal elements with know
 ## Data files
 
 switch_good.data and switch_gate_good.data were written by benches/switch.sp on switch_ideal.sp. switch_previous.data is the output of an earlier form of the deck with 15 columns, and switch_old.data that of the form before the gate drive. Every other data file is one of the good files broken in one way that its name gives (empty, truncated, garbled, NaN, an extra column, a wrong frequency, a wrong header name, two rows, no current at CTRL). The post-script must refuse each of them.
+
+## Stand-ins for the spiral
+
+Each is a subcircuit named `spiral` or `spiral_pair` of ideal elements with known values, put in front of benches/spiral.sp or benches/spiral_pair.sp as the switch stand-ins are. The tests draw the layout that the post-script reads beside them, square test turns of 230.24 and 205.44 pH, in a temporary folder.
+
+| file | holds |
+|---|---|
+| spiral_series.sp | 270 pH in series with 0.5 ohm from LA to LB, nothing to VSS |
+| spiral_pi.sp | the same series branch with 12 fF from LA and 20 fF from LB to VSS |
+| spiral_pi_mirrored.sp | the same network with LA and LB exchanged |
+| spiral_pair_ideal.sp | two halves with unequal values, 250 pH, 0.4 ohm, 15 and 9 fF, and 125 pH, 0.3 ohm, 7 and 11 fF |
+| spiral_error_past.sp | 254.5 pH and 0.5 ohm, 10.54 % above the 230.24 pH test turn |
+| spiral_error_inside.sp | 252 pH and 0.5 ohm, 9.45 % above it |
+| spiral_error_below.sp | 206 pH and 0.5 ohm, 10.53 % below it |
+
+## Spiral data files
+
+spiral_good.data (1 GHz) and spiral_6g_good.data (6 GHz) were written by benches/spiral.sp on spiral_pi.sp. Every other spiral data file is a copy of one of them broken in one way that its name gives (empty, truncated, garbled, NaN, an extra column, two rows, a wrong frequency, the LA and LB header names exchanged, no current at LB, no loss at 6 GHz). The post-script must refuse each of them.
+
+## Shield
+
+The shield tests draw each layout they read in a temporary folder; they keep no files here.
