@@ -142,3 +142,21 @@ fn spice_names_its_ports_in_order() {
     assert!(switch_at < pair_at);
     assert!(text.contains("XR1 CTRL GATE VSS rppd w=0.5u l="));
 }
+
+#[test]
+fn spiral_sizes_are_drawn() {
+    let root = folder("spiral_sizes");
+    for (name, spiral) in suwline::primitives::spiral::sizes() {
+        let mut cell = spiral.generate().unwrap();
+        cell.name = name.to_string();
+        println!(
+            "{name}: {} turns, {} um outer, {:.1} pH closed form, {:.3} ohm",
+            spiral.turns,
+            spiral.outer_nm / 1000,
+            spiral.wheeler_henry() * 1e12,
+            spiral.dc_ohm()
+        );
+        suwline::write_views(&[cell], &root).unwrap();
+    }
+    assert!(root.join("gds/spiral_270_one_turn.gds").is_file());
+}

@@ -361,3 +361,21 @@ def path_midpoint(bars, layer=TOP_METAL2):
         raise GeometryError(f"no {layer.name} bar is longer than twice its width")
     _, index, along = best
     return index, bars[index].point_at(along)
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="Print the partial-inductance sum of every spiral in each GDS file.")
+    parser.add_argument("gds", nargs="+", help="GDS files, each read in its top cell")
+    arguments = parser.parse_args()
+    for path in arguments.gds:
+        try:
+            spirals = read_spirals(path)
+        except (GeometryError, RuntimeError) as error:
+            raise SystemExit(f"inductance: {path}: {error}")
+        for number, spiral in enumerate(spirals, 1):
+            print(f"{Path(path).stem} spiral {number}: {path_inductance(spiral.bars) * 1e12:.1f} pH over {len(spiral.bars)} bars")
+
+
+if __name__ == "__main__":
+    main()

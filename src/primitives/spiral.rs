@@ -56,6 +56,22 @@ impl Default for Spiral {
     }
 }
 
+/// Sizes for the line's cells, by the partial-inductance sum of the drawn spiral (doc/primitives.rst).
+pub fn sizes() -> Vec<(&'static str, Spiral)> {
+    let sized = |outer_nm, turns| Spiral {
+        outer_nm,
+        turns,
+        ..Spiral::default()
+    };
+    vec![
+        ("spiral_125_one_turn", sized(72_000, 1)),
+        ("spiral_250_two_turns", sized(67_000, 2)),
+        ("spiral_250_one_turn", sized(115_000, 1)),
+        ("spiral_270_two_turns", sized(70_000, 2)),
+        ("spiral_270_one_turn", sized(121_000, 1)),
+    ]
+}
+
 /// Positions worked out from the parameters, shared by the schematic and the layout.
 struct Plan {
     /// Inset of each turn's outer edge from the spiral's outer edge.
