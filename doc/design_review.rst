@@ -32,12 +32,12 @@ Findings of the design review
      - Not built yet (``ttd:*``)
    * - 5
      - Own extraction gave routes no inductance
-     - A test of the partial-inductance code on a straight TopMetal2 route against the closed-form bar, within 10 %.
-     - Not built yet (``primitives:spec:spiral_inductance``)
+     - ``test_route_of_100_um_on_topmetal2`` in ``tests/python/test_inductance.py`` holds the partial-inductance code's 100 um TopMetal2 route of 8 um width to the closed-form bar within 10 %: 68.46 pH against 68.50 pH. ``route_inductance`` in ``python/suwline/inductance.py`` gives routes their inductance. The line's extraction, which must add it to every route longer than 20 um, is not built yet.
+     - Answered for the code; the line's extraction is not built yet (``ttd:*``)
    * - 6
      - slow_hot judged with 27 C metal resistance
-     - A test that holds the spiral model's resistance at 125 C to 1.4 times its 27 C value within 5 %, by a second simulation.
-     - Not built yet (``primitives:spec:spiral_inductance``)
+     - Every resistor of the spiral model carries the kit's aluminium coefficients, tc1 = 0.00353 and tc2 = 0. ``test_resistance_rises_1_4_times_at_125_c`` in ``tests/python/test_spiral_model.py`` simulates the model at 27 and 125 C in ngspice and holds the ratio, 1.346, to 1.4 within 5 %. The spiral's own extraction leaves all its resistance in the model, so the signed-off spiral carries the coefficient too: its resistance reads 0.924 ohm at tt and 1.229 ohm at slow_hot.
+     - Answered for the spiral; the switch's and the line's wiring are open (see below and ``ttd:spec:hot_resistance``)
    * - 7
      - Off switches turn on at moderate swing
      - The IIP3 bench's extrapolation tested on a known cubic, and its report of the level at which an off switch conducts.

@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-The primitives are the cells that the delay line is drawn from. Each one is a typed generator in ``src/primitives`` that writes a SPICE subcircuit, a GDS structure and a LEF macro from one parameter set, and each is signed off alone and in a tiled pair by ``signoff run signoff/primitives.toml``. This page covers the switch and its pair, the only primitives built so far.
+The primitives are the cells that the delay line is drawn from. Each one is a typed generator in ``src/primitives`` that writes a SPICE subcircuit, a GDS structure and a LEF macro from one parameter set, and each is signed off alone and in a tiled pair by ``signoff run signoff/primitives.toml``. This page covers the switch, the square spiral inductor and the grounded shield, each with its pair.
 
 Switch
 ------
@@ -196,10 +196,309 @@ The pair places two switches side by side so that they share one side of the sub
 
 The pair's bench ``benches/switch_pair.sp`` measures both halves with the other half on and its ports at AC ground. In the same run, each half's figures agree with the single switch's within 0.01 %, and the pair is held to the same rows.
 
+Spiral inductor
+---------------
+
+The spiral is the series inductor of every section of the delay line. It is a square spiral on TopMetal2 with a grounded shield of Metal1 strips under it. The kit has no simulation model for its inductor2 device, so the generator also writes the model ``build/models/inductor2.spice``, which every simulation includes.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+     - Function
+   * - LA
+     - analog
+     - TopMetal2
+     - outer end, on a pad below the middle of the bottom side
+   * - LB
+     - analog
+     - TopMetal2
+     - inner end, on a pad beside LA, reached by a TopMetal1 lead under the turns
+   * - VSS
+     - ground
+     - Metal1
+     - shield frame and its substrate tap
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Drawable range
+   * - ``width_nm``, trace width
+     - 8000
+     - 2000 to 20000, a multiple of 10 nm
+   * - ``spacing_nm``, space between turns
+     - 2000
+     - 2000 to 20000, a multiple of 10 nm
+   * - ``outer_nm``, outer side, edge to edge
+     - 65000
+     - 20000 to 300000, a multiple of 10 nm, and at least 3 w + (3 n - 2)(w + s) so that the innermost bottom side holds its corner and its lead
+   * - ``turns``
+     - 2
+     - 1 to 4
+
+Layout
+~~~~~~
+
+Each turn is a TopMetal2 ring, open on the bottom side. The current enters the outer ring from the LA lead, runs once around, and steps up to the next ring through a TopMetal1 jog with a TopVia2 square at each end. The innermost ring ends on the LB lead, which runs down on TopMetal1 under the outer rings to its pad. The leads and jogs sit one pitch apart around the middle of the bottom side, so every gap between the ends of a ring is one spacing wide.
+
+The kit's LVS deck reads this drawing as an inductor2 with the drawn sizes. It takes the width and the spacing from TopMetal2 inside the IND marker, the turns from the number of TopMetal2 pieces there, and the outer side from the marker's top edge, away from the pins. Its d is the inner diameter, 29 um for the default. The generator draws the IND marker over the turns and the leads, IND pins across the marker's bottom edge with the texts LA and LB, and the text inductor2. The schematic's instance carries the same sizes, ``XL1 LA LB VSS inductor2 w=8u s=2u d=29u nr_r=2``, and signoff's LVS run on the deck matched them.
+
+Model
+~~~~~
+
+The model is a lumped pi network. Its figures for the default spiral at 27 C come from the generator and from ``tests/python/test_spiral_model.py``, which simulates the model in ngspice.
+
+.. list-table:: Model of the default spiral at 27 C
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Source
+   * - Series inductance
+     - 269.2 pH
+     - modified Wheeler expression for a square spiral, K1 = 2.34 and K2 = 2.75
+   * - DC resistance
+     - 0.900 ohm
+     - 0.517 ohm of turns (376 um of 8 um trace at 0.011 ohm per square), 0.085 ohm of leads and jog, 0.298 ohm of 60 TopVia2 cuts at 1.1 ohm each
+   * - Resistance at 6 GHz
+     - 1.297 ohm
+     - the turns' resistance rises 1.77 times from skin effect in the top and bottom faces, 2.15 times at 12 GHz
+   * - Resistance at 125 C
+     - 1.211 ohm at DC
+     - every resistor carries the kit's aluminium coefficient tc1 = 0.00353, so it is 1.346 times its 27 C value
+   * - Capacitance to the shield
+     - 12.95 fF at each end
+     - 11.2 fF of trace area over Metal1 through 9.73 um of oxide and 14.7 fF of edge fringe, halved
+   * - Capacitance from LA to LB
+     - 0.83 fF
+     - the LB lead's crossing under the outer turn through 2.8 um of oxide
+
+A resistor in parallel with an inductor carries the skin effect. It matches the skin resistance at 6 and 12 GHz, and it lowers the inductance by 4 % at 6 GHz, which is about the trace's internal inductance. The series inductor is set so that the inductance at low frequency equals the closed form.
+
+The kit's coefficient gives 1.346 times the 27 C resistance at 125 C, against the plan's round 1.4. ``tests/python/test_spiral_model.py`` holds the simulated ratio to 1.4 within 5 % and to the kit's coefficient within 0.1 %, holds the DC resistance and the inductance to the generator's hand sums within 0.2 %, and holds the 6 GHz resistance to a hand sum within 2 %. The Rust test ``dc_resistance_matches_the_drawn_wiring`` counts the TopVia2 cuts in the drawn cell and holds the model's resistance to the drawn wiring.
+
+With ``ext=1`` the model leaves out its capacitances, for an extraction whose wires carry them. The resistance stays in the model, because the project's extraction gives the wires capacitance only.
+
+Extraction
+~~~~~~~~~~
+
+Magic does not know the inductor2 device, so the spiral cells are signed off on the project's own extraction, ``python/suwline/extraction.py``, which ``make`` runs. It reads each spiral's path from the GDS, cuts a copy of the TopMetal2 trace over 2 um at the midpoint of the path, labels both sides of the cut, and removes the IND marks. Magic extracts the copy for wiring capacitance, and the extraction inserts the model with ``ext=1`` between the nets of the two labels. The line's own extraction will use the same function.
+
+For the default spiral the copy carries 14.0 fF from LA and 17.5 fF from LB to VSS and 9.7 fF from LA to LB, 41.2 fF in all, against the model's 26.7 fF. Magic's figure holds the pads and leads and the side coupling between the turns, which the model leaves out. ``tests/python/test_extraction.py`` holds the two within a factor of 2.
+
+Magic's resistance extraction (``extresist``) was tried on the cut copy in runs outside the repository, whose scripts are not committed. Magic 8.3.629 crashed with a segmentation fault whenever the cut ends were ports, and when the cut was drawn as a TopMetal2 resistor. Without ports at the cut it gave no node there. The copy is therefore extracted for capacitance only, and the wiring resistance stays in the model.
+
+Figures
+~~~~~~~
+
+The spiral bench ``benches/spiral.sp`` drives LA with LB held at 0 V and reads the two-port admittances at 1 and 6 GHz. Its post-script ``benches/spiral_post.py`` prints the figures below, and reads the partial-inductance sum from the drawn layout with ``python/suwline/inductance.py``.
+
+.. list-table:: Bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``inductance_ph``
+     - Im(-1/Y21)/w at 1 GHz
+   * - ``resistance_ohm``
+     - Re(-1/Y21) at 1 GHz
+   * - ``q``
+     - Im(Z)/Re(Z) at 6 GHz, Z = 1/Y11 with LB shorted
+   * - ``capacitance_ff``
+     - Im(Y11 + Y21)/w at 1 GHz, LA to VSS
+   * - ``partial_ph``
+     - the partial-inductance sum of the drawn path from LA to LB inside the IND marker
+   * - ``error_pct``
+     - the absolute difference of the two inductances as a share of the partial sum
+
+The table gives the figures of the extracted spiral from ``signoff run signoff/primitives.toml``, read from ``build/signoff/primitives/spec/values.csv``.
+
+.. list-table:: Extracted spiral, 2 turns, 8 um trace, 65 um outer side
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Row
+   * - Inductance at 1 GHz
+     - 268.6 pH
+     - 268.9 pH
+     - 268.1 pH
+     -
+   * - Partial-inductance sum
+     - 231.9 pH
+     - 231.9 pH
+     - 231.9 pH
+     -
+   * - Inductance error
+     - 15.8 %
+     - 16.0 %
+     - 15.6 %
+     - at most 10 %, not met
+   * - Resistance at 1 GHz
+     - 0.924 ohm
+     - 1.229 ohm
+     - 0.718 ohm
+     - at most 1.3 ohm
+   * - Q at 6 GHz
+     - 7.43
+     - 6.08
+     - 8.99
+     - at least 5.5
+   * - LA to VSS at 1 GHz
+     - 14.0 fF
+     - 14.0 fF
+     - 14.0 fF
+     -
+
+The resistance and Q rows are the spiral's datasheet limits, set from this run with a margin beyond its worst corner. Q is below the plan's estimate of 17, because the vias, leads and jog add 0.38 ohm to the turns' 0.52 ohm and the skin effect raises the turns' share. Larger via squares at the jogs and a wider trace are the levers.
+
+The bench's method is tested in ``tests/python/test_spiral_bench.py`` on ideal stand-ins: a 270 pH, 0.5 ohm branch reads 270 pH, 0.5 ohm and Q of 20.4, unequal end capacitances read on the right side, the pair's unequal halves come out in order, and an inductance 10.54 % above a drawn test turn prints 10.54. Missing, empty, truncated and garbled data files and layouts make the post-script fail.
+
+The inductance row
+~~~~~~~~~~~~~~~~~~
+
+The specification's row holds the model's closed-form inductance to an independent partial-inductance sum of the drawn spiral within 10 %. It is not met: the model reads 15.6 to 16.0 % above the sum at every corner, and the row stays on the pending list.
+
+The partial-inductance sum is the self inductance of every straight bar of the drawn path, from the geometric mean distance of its section, plus twice the signed mutual inductance of every pair of parallel bars (``python/suwline/inductance.py``). ``tests/python/test_inductance.py`` holds it to the closed-form bar within 0.2 %, to a hand-computed pair of filaments within 0.1 %, and to a split of every bar into 8 by 2 filaments within 1 %. ``test_two_rings_against_a_filament_mesh`` takes two closed concentric rings of the default's size as 8 by 3 filament loops per ring, each loop of its own side, and gets 240.4 pH against 240.0 pH from the bar sum, so the sum does not lose inductance at the wide trace's corners.
+
+The closed forms miss this spiral because they were fitted to larger spirals with narrower traces. All three read alike on the same drawing. The closed forms were worked for the drawn sizes with their published constants, in a calculation that is not committed; the model's is in the generator.
+
+.. list-table:: Closed forms against the partial sum of the default spiral, 231.9 pH
+   :header-rows: 1
+
+   * - Attempt
+     - Inductance
+     - Error
+   * - Modified Wheeler, the model's expression
+     - 269.2 pH
+     - 16.1 %
+   * - Current-sheet expression
+     - 266.3 pH
+     - 14.9 %
+   * - Data-fitted monomial expression
+     - 265.0 pH
+     - 14.3 %
+
+A single turn is read much better. The same sum gives 110.0 pH for one closed ring of 57 um centre line, against 110.1 pH from Grover's formula for a square loop (``test_one_ring_against_grovers_square_loop``), and the one-turn sizes of the table below agree with the closed form within 4 %. The error of the two-turn sizes stays near 16 % whatever the outer side. The row is therefore out of reach for a two-turn spiral of this trace with any of the closed forms that the issue allows, and a one-turn spiral of the same inductance meets it.
+
+The model's inductance is what every simulation of the line takes. For a two-turn spiral it is about 16 % above the drawn inductance, so the topology study must size its spirals by the partial sum, or take one-turn spirals.
+
+Sizes for the line
+~~~~~~~~~~~~~~~~~~
+
+``spiral::sizes()`` lists the sizes below for the line's cells, each with an 8 um trace and 2 um spacing. ``cargo test --release --test views spiral_sizes -- --nocapture`` draws them and prints the closed form and the resistance, and ``PYTHONPATH=python python3 -m suwline.inductance build/tests/spiral_sizes/gds/*.gds`` prints the partial sums. Only the default spiral is signed off.
+
+.. list-table:: Spiral sizes, sized by the partial sum
+   :header-rows: 1
+
+   * - Name
+     - Turns
+     - Outer side
+     - Partial sum
+     - Closed form
+     - Error
+     - DC resistance at 27 C
+   * - spiral_125_one_turn
+     - 1
+     - 72 um
+     - 124.0 pH
+     - 140.1 pH
+     - 13.0 %
+     - 0.552 ohm
+   * - spiral_250_two_turns
+     - 2
+     - 67 um
+     - 247.1 pH
+     - 286.7 pH
+     - 16.0 %
+     - 0.922 ohm
+   * - spiral_250_one_turn
+     - 1
+     - 115 um
+     - 251.1 pH
+     - 261.0 pH
+     - 3.9 %
+     - 0.789 ohm
+   * - spiral_270_two_turns
+     - 2
+     - 70 um
+     - 270.5 pH
+     - 313.3 pH
+     - 15.8 %
+     - 0.955 ohm
+   * - spiral_270_one_turn
+     - 1
+     - 121 um
+     - 270.2 pH
+     - 278.1 pH
+     - 2.9 %
+     - 0.822 ohm
+
+The one-turn spirals have less resistance for the same inductance, because they need no jog and only two via squares, but they take about 2.4 times the area with their shield.
+
+Spiral pair
+~~~~~~~~~~~
+
+The pair places two spirals side by side so that their shields share one frame side, which joins their VSS. Its ports are LA1, LB1, LA2, LB2 and VSS. Its bench drives each half in turn, and each half reads as the single spiral does. It carries the spiral's rows, and its inductance row misses as the spiral's does.
+
+Shield
+------
+
+The shield lies under the spiral and ends its electric field at VSS, so that the substrate adds no loss. It is a square of Metal1 strips inside a Metal1 frame on a p+ substrate tap. The strips fill four triangles split by the square's diagonals, each strip across the current of the spiral side above it, and each hangs from its own frame side. Strips of neighbouring triangles stop one gap apart along the diagonals. The frame and the tap are cut once, at the middle of the bottom side, so no metal or tap loop closes around the spiral to carry eddy currents.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Drawable range
+   * - ``side_nm``, square inside the frame
+     - 89000
+     - 10000 to 400000, a multiple of 10 nm
+   * - ``strip_nm``, strip width
+     - 1000
+     - 160 to 5000, a multiple of 10 nm
+   * - ``gap_nm``, gap between strips
+     - 500
+     - 220 to 5000, a multiple of 10 nm
+
+The shield's only port is VSS, on every piece of the frame. The spiral draws the shield 12 um beyond its outer side on every side, so the shield also lies under the leads and pads.
+
+The shield holds no device, so its bench reads the drawn layout. ``benches/shield_post.py`` merges Metal1 and Activ and prints ``loops``, the holes of the two merged layers, and ``coverage_pct``, the merged Metal1 as a share of the cell. It first checks that signoff's netlist holds the cell with the port VSS. The drawn shield has no loop and covers 66.7 % of its cell, the pair 66.3 %. The loop rows allow none, and the coverage rows ask for at least 60 %. The Rust tests hold the same: no hole in Metal1 or Activ of the shield or the spiral, a gap of at least one strip gap between strips of neighbouring triangles, and a hole found when the frame is closed.
+
+The shield pair shares one frame side like the spiral pair. Both frames keep their cut, so the pair closes no loop either.
+
+Planted faults
+--------------
+
+signoff plants each patch of ``tests/faults`` in a copy of the project, rebuilds it, and runs the row that must catch it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - What it does
+     - Row that catches it
+   * - ``halved_gate_resistor.patch``
+     - draws the switch's gate resistor for half its resistance
+     - switch_gate_resistance
+   * - ``closed_shield_frame.patch``
+     - draws the shield's frame and tap without their cut
+     - shield_loops
+   * - ``spiral_sheet_resistance.patch``
+     - takes TopMetal1's sheet resistance for the spiral's turns in the model
+     - spiral_resistance
+
 CI time
 -------
 
-``.ci/run`` prints the time of each step. A clean clone on two cores, with an empty HOME, took the times below, planted fault included.
+``.ci/run`` prints the time of each step. A clean clone on two cores, with an empty HOME, took the times below, with the spiral, the shield, their pairs and three planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -207,14 +506,14 @@ CI time
    * - Step
      - Time
    * - Install
-     - 8 s
-   * - Build (``make``)
-     - 30 s
+     - 10 s
+   * - Build (``make``), with the spiral extraction
+     - 31 s
    * - Tests (``make test``)
-     - 6 s
+     - 22 s
    * - Sign-off of the primitives
-     - 17 s
+     - 33 s
    * - Total
-     - 61 s
+     - 96 s
 
 The plan's estimates of 4 minutes for install and build, 3 for the tests and 6 for the primitives' sign-off hold with room to spare for this release.

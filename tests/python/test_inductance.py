@@ -184,6 +184,38 @@ def test_two_turn_spiral_against_split_filaments():
     assert partial == pytest.approx(split, rel=0.02)
 
 
+
+def square_ring(side, width=8.0):
+    half = side / 2
+    return bars_along([(-half, -half), (half, -half), (half, half), (-half, half), (-half, -half)], width)
+
+
+def test_one_ring_against_grovers_square_loop():
+    # Grover's square loop of rectangular section: L = 2 MU0 a / pi [ln(a / (w + t)) + 0.2235 (w + t) / a + 0.726]
+    # for a = 57 um, w + t = 11 um: 4.56e-11 x (1.6451 + 0.0431 + 0.726) = 110.1 pH
+    side = 57.0
+    grover = 2 * inductance.MU0 * side * 1e-6 / math.pi * (math.log(side / 11) + 0.2235 * 11 / side + 0.726)
+    ring = path_inductance(square_ring(side))
+    report(f"one closed ring of 57 um: {ring / PH:.1f} pH, Grover's square loop {grover / PH:.1f} pH")
+    assert ring == pytest.approx(grover, rel=0.01)
+
+
+def test_two_rings_against_a_filament_mesh():
+    """Two closed concentric rings, 57 and 37 um centre lines, against 8 x 3 filament loops per ring, each loop of
+    its own side, so that the outer filaments are longer than the inner ones as at a wide trace's corners."""
+    loops = [(side + 2 * ((i + 0.5) / 8 - 0.5) * 8, ((k + 0.5) / 3 - 0.5) * 3) for side in (57.0, 37.0) for i in range(8) for k in range(3)]
+    total = 0.0
+    for (side_a, up_a), (side_b, up_b) in product(loops, loops):
+        near = math.hypot((side_a - side_b) / 2, up_b - up_a) or 0.2235 * (8 / 8 + 3 / 3)
+        far = math.hypot((side_a + side_b) / 2, up_b - up_a)
+        offset = (side_a - side_b) / 2
+        total += 4 * (filament_mutual(side_a, side_b, offset, near) - filament_mutual(side_a, side_b, offset, far))
+    mesh = total / (8 * 3) ** 2
+    bars = path_inductance(square_ring(57.0) + square_ring(37.0))
+    report(f"two closed rings: bar sum {bars / PH:.1f} pH, filament mesh {mesh / PH:.1f} pH")
+    assert bars == pytest.approx(mesh, rel=0.01)
+
+
 # Spirals read from GDS
 
 def trace(points, width=8.0):

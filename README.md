@@ -2,7 +2,7 @@
 
 suwline is a Rust library of layout primitives for IHP SG13G2, drawn for the 1.2 V sg13_lv devices, and a broadband passive true-time-delay line from 2 to 12 GHz built from them. The line is delivered as signed-off IP to an RF lab for a phased-array receive tile. Each primitive is a typed generator that writes one cell with its SPICE subcircuit, GDS structure and LEF macro, and every cell is signed off alone and in a tiled pair.
 
-This release holds the switch primitive and its pair. The other primitives and the delay line are listed in `signoff/pending` until they are built.
+This release holds the switch, the square spiral inductor and the grounded shield, each with its pair. The other primitives and the delay line are listed in `signoff/pending` until they are built.
 
 ## Cells
 
@@ -10,18 +10,25 @@ This release holds the switch primitive and its pair. The other primitives and t
 |---|---|---|
 | switch | A, B, CTRL, VSS | NMOS series switch, sg13_lv_nmos W = 150 um in 30 fingers, L = 0.13 um, gate fed from CTRL through a 12 kohm rppd resistor, substrate ring at VSS |
 | switch_pair | A1, B1, CTRL1, A2, B2, CTRL2, VSS | two switches side by side on one shared substrate ring |
+| spiral | LA, LB, VSS | square spiral inductor on TopMetal2, 2 turns of 8 um trace in a 65 um outer side, the kit's inductor2 with the project's model, over a grounded shield |
+| spiral_pair | LA1, LB1, LA2, LB2, VSS | two spirals side by side, their shields sharing one frame side |
+| shield | VSS | Metal1 strips across the spiral's current, hung from a frame on a p+ tap, cut once so that no loop closes |
+| shield_pair | VSS | two shields sharing one frame side |
 
 | port | direction | function |
 |---|---|---|
-| A, B | analog | RF terminals on Metal3 buses; either may be the drain |
+| A, B | analog | switch terminals on Metal3 buses; either may be the drain |
+| LA, LB | analog | spiral ends on TopMetal2 pads, LA outer and LB inner |
 | CTRL | input | gate control on Metal1, VDD turns the switch on |
 | VSS | ground | body and substrate ring on Metal1 |
 
-doc/primitives.rst gives the switch's figures at each corner.
+doc/primitives.rst gives each cell's figures at each corner.
+
+The kit has no model for its inductor2 device, so `make` also writes the spiral model `build/models/inductor2.spice`, which every simulation includes, and extracts the spiral cells itself with Magic (`python/suwline/extraction.py`), because Magic cannot extract an inductor.
 
 ## Set-up
 
-You need Rust 1.95 with cargo, ngspice, Magic, netgen, KLayout, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project needs `signoff` as a tool and does not ship it. Only a run whose last line reads SIGNOFF PASS is signed off.
+You need Rust 1.95 with cargo, ngspice, Magic, netgen, KLayout, Python 3 with numpy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project needs `signoff` as a tool and does not ship it. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 Build every view into build/gds, build/lef and build/spice:
 
@@ -39,16 +46,16 @@ The run ends with SIGNOFF OPEN while `signoff/pending` lists parts that are not 
 
 ## Views
 
-`make` writes the GDS, LEF and SPICE views of every cell. The SPICE and LEF views of the signed-off cells are committed in views/, and sign-off holds them equal to the built ones. After a change to a generator, run `make update-views` and commit the result.
+`make` writes the GDS, LEF and SPICE views of every cell and the spiral model. The SPICE, LEF and model views are committed in views/, and sign-off holds them equal to the built ones. After a change to a generator, run `make update-views` and commit the result.
 
 ## Repository
 
 | path | holds |
 |---|---|
 | src/ | the crate: technology constants, GDS, LEF and SPICE writers, generators in src/primitives, the `suwline` command |
-| python/suwline/ | bench post-processing and the coarse code table |
+| python/suwline/ | bench post-processing, partial inductance, the own extraction and the coarse code table |
 | benches/ | ngspice decks and their post-scripts |
 | signoff/ | the sign-off configuration, the copied specification lock and the pending list |
 | tests/ | Rust integration tests, Python tests in tests/python, own inputs in tests/cases |
-| views/ | committed SPICE and LEF views |
+| views/ | committed SPICE, LEF and model views |
 | doc/ | primitive figures and the design review table |
