@@ -47,6 +47,24 @@ pub fn within(
     Ok(())
 }
 
+/// Refuse a length that cannot be halved on the manufacturing grid, for shapes centred on it.
+pub fn halvable(
+    cell: &'static str,
+    parameter: &'static str,
+    value: i64,
+) -> Result<(), ParameterError> {
+    let step = 2 * crate::tech::GRID;
+    if value % step != 0 {
+        return Err(ParameterError {
+            cell,
+            parameter,
+            value,
+            reason: format!("it must be a multiple of {step} nm"),
+        });
+    }
+    Ok(())
+}
+
 /// Parameters of every delivered primitive.
 #[derive(Debug, Clone, Default, PartialEq, Eq, Hash)]
 pub struct Library {

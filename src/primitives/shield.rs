@@ -2,7 +2,7 @@
 
 use crate::cell::{Cell, Direction, Port, PortUse, Subcircuit};
 use crate::geometry::Rect;
-use crate::primitives::{ParameterError, within};
+use crate::primitives::{ParameterError, halvable, within};
 use crate::tech::*;
 
 const CELL: &str = "shield";
@@ -47,14 +47,7 @@ impl Shield {
             ("strip_nm", self.strip_nm),
             ("gap_nm", self.gap_nm),
         ] {
-            if value % (2 * GRID) != 0 {
-                return Err(ParameterError {
-                    cell: CELL,
-                    parameter,
-                    value,
-                    reason: format!("it must be a multiple of {} nm", 2 * GRID),
-                });
-            }
+            halvable(CELL, parameter, value)?;
         }
         Ok(())
     }

@@ -3,7 +3,7 @@
 use crate::cell::{Cell, Direction, Port, PortUse, Subcircuit};
 use crate::geometry::Rect;
 use crate::primitives::shield::Shield;
-use crate::primitives::{ParameterError, within};
+use crate::primitives::{ParameterError, halvable, within};
 use crate::spice::microns;
 use crate::tech::*;
 
@@ -100,14 +100,7 @@ impl Spiral {
             ("spacing_nm", self.spacing_nm),
             ("outer_nm", self.outer_nm),
         ] {
-            if value % (2 * GRID) != 0 {
-                return Err(ParameterError {
-                    cell: CELL,
-                    parameter,
-                    value,
-                    reason: format!("it must be a multiple of {} nm", 2 * GRID),
-                });
-            }
+            halvable(CELL, parameter, value)?;
         }
 
         // Centre the leads and jogs on the bottom side, one pitch apart
