@@ -16,6 +16,8 @@ import klayout.db as db  # noqa: E402
 
 from suwline.shield_layout import LayoutError, shield_figures  # noqa: E402
 
+from bench_runs import printed_figures as every_figure  # noqa: E402
+
 
 def report(message):
     print(f"shield layout: {message}", flush=True)
@@ -34,15 +36,12 @@ def run_post(gds, cell="shield", netlist=None):
 
 
 def printed_figures(done):
-    """{name: value} from the post-script's output; any other line, or a name printed twice, fails the test."""
-    if done.returncode != 0:
-        pytest.fail(f"the post-script failed (exit code {done.returncode}):\n{done.stderr}")
+    """{name: value} from the post-script's output; a name printed twice fails the test."""
     figures = {}
-    for line in done.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        if not match or match[1] in figures:
-            pytest.fail(f"the post-script printed a line that is no new figure: {line!r}")
-        figures[match[1]] = float(match[2])
+    for name, values in every_figure(done).items():
+        if len(values) != 1:
+            pytest.fail(f"the post-script printed {name} {len(values)} times")
+        figures[name] = values[0]
     return figures
 
 

@@ -24,31 +24,20 @@ import klayout.db as db  # noqa: E402
 from suwline.admittance import BenchDataError, read_currents  # noqa: E402
 from suwline.spiral_bench import FREQUENCY_HZ, Q_FREQUENCY_HZ, Half, bench_figures, spiral_figures, two_port  # noqa: E402
 
+from bench_runs import printed_figures, run_deck, tool  # noqa: E402
+
 FIGURES = ("inductance_ph", "resistance_ohm", "q", "capacitance_ff", "partial_ph", "error_pct")
 SPIRAL_HALF = Half("va", "vb")
-NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
-                           r"no such command|is not a valid|undefined parameter|unable to open|too (few|many) parameters")
 
 
 def report(message):
     print(f"spiral bench: {message}", flush=True)
 
 
-def tool(name):
-    found = shutil.which(name)
-    if found is None:
-        pytest.fail(f"{name} is not on PATH")
-    return found
 
 
-def run_deck(deck, stand_in, folder):
-    """Run a bench deck in its own folder with a stand-in cell and vdd in front, as signoff puts its header."""
-    title, *body = (BENCHES / deck).read_text().splitlines()
-    (folder / deck).write_text("\n".join([title, ".param vdd=1.2", (CASES / stand_in).read_text(), *body]) + "\n")
-    done = subprocess.run([tool("ngspice"), "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    if done.returncode != 0 or NGSPICE_ERROR.search(log):
-        pytest.fail(f"ngspice failed on {deck} with {stand_in} (exit code {done.returncode}):\n{log}")
+
+
 
 
 def run_post(folder, gds, cell="spiral", by_environment=False, cwd=ROOT):
@@ -65,17 +54,7 @@ def run_post(folder, gds, cell="spiral", by_environment=False, cwd=ROOT):
     return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True)
 
 
-def printed_figures(done):
-    """{name: [values in order]} from the post-script's output; any other line fails the test."""
-    if done.returncode != 0:
-        pytest.fail(f"the post-script failed (exit code {done.returncode}):\n{done.stderr}")
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        if not match:
-            pytest.fail(f"the post-script printed a line that is no figure: {line!r}")
-        figures.setdefault(match[1], []).append(float(match[2]))
-    return figures
+
 
 
 # Test turns in GDS

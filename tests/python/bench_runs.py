@@ -1,0 +1,44 @@
+"""Bench runs shared by the tests"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases"
+NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
+                           r"no such command|is not a valid|undefined parameter|unable to open|too (few|many) parameters")
+
+
+def tool(name):
+    found = shutil.which(name)
+    if found is None:
+        pytest.fail(f"{name} is not on PATH")
+    return found
+
+
+def run_deck(deck, stand_in, folder):
+    """Run a bench deck in its own folder with a stand-in cell and vdd in front, as signoff puts its header."""
+    title, *body = (BENCHES / deck).read_text().splitlines()
+    (folder / deck).write_text("\n".join([title, ".param vdd=1.2", (CASES / stand_in).read_text(), *body]) + "\n")
+    done = subprocess.run([tool("ngspice"), "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    if done.returncode != 0 or NGSPICE_ERROR.search(log):
+        pytest.fail(f"ngspice failed on {deck} with {stand_in} (exit code {done.returncode}):\n{log}")
+
+
+def printed_figures(done):
+    """{name: [values in order]} from a post-script's output; any other line fails the test."""
+    if done.returncode != 0:
+        pytest.fail(f"the post-script failed (exit code {done.returncode}):\n{done.stderr}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if not match:
+            pytest.fail(f"the post-script printed a line that is no figure: {line!r}")
+        figures.setdefault(match[1], []).append(float(match[2]))
+    return figures
