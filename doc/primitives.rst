@@ -506,14 +506,14 @@ CI time
    * - Step
      - Time
    * - Install
-     - 10 s
+     - 8 s
    * - Build (``make``), with the spiral extraction
-     - 31 s
+     - 30 s
    * - Tests (``make test``)
-     - 22 s
+     - 18 s
    * - Sign-off of the primitives
-     - 33 s
+     - 28 s
    * - Total
-     - 96 s
+     - 84 s
 
 The plan's estimates of 4 minutes for install and build, 3 for the tests and 6 for the primitives' sign-off hold with room to spare for this release.
