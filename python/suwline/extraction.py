@@ -92,17 +92,16 @@ def cut_copy(gds, cell_name, folder):
     for number, spiral in enumerate(spirals, 1):
         index, (x, y) = path_midpoint(spiral.bars, TOP_METAL2)
         bar = spiral.bars[index]
-        along, across = bar.direction, (bar.direction[1], bar.direction[0])
-        half_cut, half_width = CUT_UM / 2, bar.width_um / 2
-        corners = [(x + along[0] * sign_a * half_cut + across[0] * sign_b * half_width,
-                    y + along[1] * sign_a * half_cut + across[1] * sign_b * half_width) for sign_a in (-1, 1) for sign_b in (-1, 1)]
-        box = db.DBox(min(c[0] for c in corners), min(c[1] for c in corners), max(c[0] for c in corners), max(c[1] for c in corners))
-        trace -= db.Region(box.to_itype(dbu))
+        along = bar.direction
+        half_x, half_y = (CUT_UM / 2, bar.width_um / 2) if bar.axis == 0 else (bar.width_um / 2, CUT_UM / 2)
+        trace -= db.Region(db.DBox(x - half_x, y - half_y, x + half_x, y + half_y).to_itype(dbu))
 
+        # Put each label half a width beyond its side of the cut, the LA side first
         labels = []
+        offset = CUT_UM / 2 + bar.width_um / 2
         for side, sign in (("a", -1), ("b", 1)):
             name = f"spiral{number}{side}"
-            place = db.DPoint(x + along[0] * sign * (half_cut + bar.width_um / 2), y + along[1] * sign * (half_cut + bar.width_um / 2))
+            place = db.DPoint(x + along[0] * sign * offset, y + along[1] * sign * offset)
             cell.shapes(text).insert(db.Text(name, db.Trans(place.to_itype(dbu).to_v())))
             labels.append(name)
         cuts.append((sizes(layout, cell, spiral), labels))
