@@ -42,3 +42,21 @@ def printed_figures(done):
             pytest.fail(f"the post-script printed a line that is no figure: {line!r}")
         figures.setdefault(match[1], []).append(float(match[2]))
     return figures
+
+
+def check_halves(figures, expected, relative, nil):
+    """Hold each figure, half by half, to its expected value within a relative tolerance, and a zero to below nil."""
+    for name, wanted in expected.items():
+        assert len(figures[name]) == len(wanted), f"{name} printed {len(figures[name])} times, once per half expected"
+        for half, (value, target) in enumerate(zip(figures[name], wanted), 1):
+            if target:
+                assert value == pytest.approx(target, rel=relative), f"{name} of half {half}"
+            else:
+                assert abs(value) < nil, f"{name} of half {half} should be nil"
+
+
+def place(folder, files):
+    """Copy data files of tests/cases into a run folder under the names that a deck writes; a None source leaves one out."""
+    for name, data in files:
+        if data:
+            shutil.copy(CASES / data, folder / name)

@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -24,7 +23,8 @@ import klayout.db as db  # noqa: E402
 from suwline.admittance import BenchDataError, read_currents  # noqa: E402
 from suwline.spiral_bench import FREQUENCY_HZ, Q_FREQUENCY_HZ, Half, bench_figures, spiral_figures, two_port  # noqa: E402
 
-from bench_runs import printed_figures, run_deck, tool  # noqa: E402
+import bench_runs  # noqa: E402
+from bench_runs import check_halves, printed_figures, run_deck, tool  # noqa: E402
 
 FIGURES = ("inductance_ph", "resistance_ohm", "q", "capacitance_ff", "partial_ph", "error_pct")
 SPIRAL_HALF = Half("va", "vb")
@@ -153,13 +153,7 @@ def test_deck(case, tmp_path):
     assert list(figures) == list(FIGURES)
 
     # Check every figure, half by half; ideal elements read to 0.1 %
-    for name, wanted in expected.items():
-        assert len(figures[name]) == len(wanted), f"{name} printed {len(figures[name])} times, once per half expected"
-        for half, (value, target) in enumerate(zip(figures[name], wanted), 1):
-            if target:
-                assert value == pytest.approx(target, rel=1e-3), f"{name} of half {half}"
-            else:
-                assert abs(value) < 1e-3, f"{name} of half {half} should be nil"
+    check_halves(figures, expected, 1e-3, 1e-3)
 
     # Check the error against its own printed parts
     for inductance, partial, error in zip(figures["inductance_ph"], figures["partial_ph"], figures["error_pct"]):
@@ -182,9 +176,7 @@ def test_error_either_side_of_the_row(tmp_path):
 
 def place(folder, source, q_source, cell="spiral"):
     """Copy the data files of a case into a run folder under the names that the deck writes; None leaves one out."""
-    for name, data in ((f"{cell}.data", source), (f"{cell}_6g.data", q_source)):
-        if data:
-            shutil.copy(CASES / data, folder / name)
+    bench_runs.place(folder, ((f"{cell}.data", source), (f"{cell}_6g.data", q_source)))
 
 
 def test_signoff_dir(tmp_path):

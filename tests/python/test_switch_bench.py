@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +21,8 @@ sys.path.insert(0, str(ROOT / "python"))
 from suwline.admittance import (FREQUENCY_HZ, GATE_FREQUENCY_HZ, BenchDataError, Half, bench_figures, read_currents,  # noqa: E402
                                 switch_figures, y_parameters)
 
-from bench_runs import printed_figures, run_deck, tool  # noqa: E402
+import bench_runs  # noqa: E402
+from bench_runs import check_halves, printed_figures, run_deck, tool  # noqa: E402
 
 FIGURES = ("ron_ohm", "ca_ff", "cb_ff", "cab_ff", "gate_kohm")
 SWITCH_HALF = Half(("va_on", "vb_on"), ("va_offa", "vb_offa"), ("va_offb", "vb_offb"), "vctrl_gate")
@@ -81,20 +81,12 @@ def test_deck(case, tmp_path):
 
     # Check every figure, half by half
     assert sorted(figures) == sorted(FIGURES)
-    for name, wanted in expected.items():
-        assert len(figures[name]) == len(wanted), f"{name} printed {len(figures[name])} times, once per half expected"
-        for half, (value, target) in enumerate(zip(figures[name], wanted), 1):
-            if target:
-                assert value == pytest.approx(target, rel=0.01), f"{name} of half {half}"
-            else:
-                assert abs(value) < 1e-6, f"{name} of half {half} should be nil"
+    check_halves(figures, expected, 0.01, 1e-6)
 
 
 def place(folder, source, gate_source, cell="switch"):
     """Copy the data files of a case into a run folder under the names that the deck writes; None leaves one out."""
-    for name, data in ((f"{cell}.data", source), (f"{cell}_gate.data", gate_source)):
-        if data:
-            shutil.copy(CASES / data, folder / name)
+    bench_runs.place(folder, ((f"{cell}.data", source), (f"{cell}_gate.data", gate_source)))
 
 
 def test_signoff_dir(tmp_path):
