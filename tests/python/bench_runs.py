@@ -22,13 +22,18 @@ def tool(name):
 
 
 def run_deck(deck, stand_in, folder):
-    """Run a bench deck in its own folder with a stand-in cell and vdd in front, as signoff puts its header."""
+    """Run a bench deck in its own folder with a stand-in cell and vdd in front, as signoff puts its header.
+
+    stand_in is a file of tests/cases, or a list of them that go in front in that order.
+    """
+    stand_ins = [stand_in] if isinstance(stand_in, str) else list(stand_in)
     title, *body = (BENCHES / deck).read_text().splitlines()
-    (folder / deck).write_text("\n".join([title, ".param vdd=1.2", (CASES / stand_in).read_text(), *body]) + "\n")
+    cells = [(CASES / name).read_text() for name in stand_ins]
+    (folder / deck).write_text("\n".join([title, ".param vdd=1.2", *cells, *body]) + "\n")
     done = subprocess.run([tool("ngspice"), "-b", deck], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     if done.returncode != 0 or NGSPICE_ERROR.search(log):
-        pytest.fail(f"ngspice failed on {deck} with {stand_in} (exit code {done.returncode}):\n{log}")
+        pytest.fail(f"ngspice failed on {deck} with {' and '.join(stand_ins)} (exit code {done.returncode}):\n{log}")
 
 
 def printed_figures(done):

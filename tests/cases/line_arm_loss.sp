@@ -1,0 +1,4 @@
+* Test line, matched, with 10 ohm in bit 1's delay arm, which loses 0.83 dB
+.param step1_ps=11 step2_ps=22 step3_ps=22
+.param fine_ph=137.5 fine_low_ff=55 fine_high_ff=55 fine_sense=1
+.param input_ohm=0.001 output_ohm=0.001 arm_loss_ohm=10

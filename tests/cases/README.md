@@ -41,3 +41,28 @@ spiral_good.data (1 GHz) and spiral_6g_good.data (6 GHz) were written by benches
 ## Shield
 
 The shield tests draw each layout they read in a temporary folder; they keep no files here.
+
+## Test line
+
+test_line.sp is a subcircuit `ttd` of ideal inductors, capacitors and B-source switches with the delay line's ports, put in front of benches/sparam.sp and benches/fine.sp in place of the line. It reads its values from the `.param` lines of one `line_*.sp` file, which the tests put after it. doc/benches.rst describes its pieces and the hand calculation that each bench figure is held to.
+
+| file | holds |
+|---|---|
+| line_nominal.sp | bits of 11, 22 and 22 ps, and a fine section of 250 pH swinging 80 to 128 fF per node |
+| line_exchanged.sp | the nominal line with the fine ends exchanged |
+| line_matched.sp | the nominal bits with a fine section of twelve 50 ohm cells that does not swing |
+| line_bit1_long.sp | the nominal line with a bit 1 of 13 ps |
+| line_input_past.sp | the matched line with 47.84 ohm at IN, S11 of -9.80 dB |
+| line_input_inside.sp | the matched line with 44.72 ohm at IN, S11 of -10.20 dB |
+| line_output_past.sp | the matched line with 47.84 ohm at OUT, S22 of -9.80 dB |
+| line_arm_loss.sp | the matched line with 10 ohm in bit 1's delay arm, 0.83 dB of spread |
+| line_spread_past.sp | 42.89 ohm there, 3.10 dB of spread |
+| line_spread_inside.sp | 39.64 ohm there, 2.90 dB of spread |
+| line_range_past.sp | the matched line with its bits scaled to a range of 54.8 ps |
+| line_range_inside.sp | the same scaled to 55.2 ps |
+| line_variation_past.sp | the nominal bits with a fine section fixed at 177.20 fF per node, 15.3 % variation by hand |
+| line_variation_inside.sp | the same at 175.41 fF per node, 14.7 % by hand |
+| line_fine_short.sp | the nominal line with a bit 3 of 26.0133 ps, a largest step 0.2 ps longer than the fine range by hand |
+| line_fine_over.sp | the same with 25.6156 ps, 0.2 ps shorter |
+
+The resistors follow from a reflection of R/(100 + R) and a transmission of 100/(100 + R). The bit lengths and fine capacitances of the last six files were solved once from the hand calculation in tests/python/test_line_benches.py for the figure that their names give. The tests break copies of the data files that the decks write on line_nominal.sp, one kind of damage at a time, and keep no broken files here.
