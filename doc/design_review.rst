@@ -20,16 +20,16 @@ Findings of the design review
      - Not built yet (``ttd:*``)
    * - 2
      - Match budget counted the series resistance alone
-     - The topology study's reflection budget at 2, 5 and 12 GHz, and the worst S11 and S22 of all sixteen states at each corner.
-     - Not built yet (``ttd:*``)
+     - The sparam bench prints the worst S11 and S22 from 2 to 12 GHz over all sixteen states (doc/benches.rst), so every corner that signoff runs judges the whole match. ``test_limit_edges`` in ``tests/python/test_line_benches.py`` holds it to the series resistor's R/(100 + R) on the test line: 47.84 ohm at IN reads -9.74 dB and fails the row, 44.72 ohm reads -10.13 dB and passes, and 47.84 ohm at OUT fails S22. ``test_sparam_bench_against_hand`` holds the plan's fine section of 44 to 56 ohm to its closed-form reflection, -18.33 dB against -18.36 dB. The budget's split at 2, 5 and 12 GHz and the line's own figures come from the topology study.
+     - Measurement answered; the circuit side is open until the topology study (``ttd:*``)
    * - 3
      - The planted switch short did not fail the range row
      - The fault entries against the extracted line, and the study's range of each short at every corner.
      - Not built yet (``ttd:*``)
    * - 4
      - Fine range had almost no margin over the largest step
-     - The fine bench's margin at every corner and in 40 mismatch samples, with a test of its step search on a hand-made table.
-     - Not built yet (``ttd:*``)
+     - The fine bench prints margin_ps, the least fine range over the eight codes less the largest measured step between adjacent coarse stages at the same fine end, and signoff judges it at every corner and in 40 mismatch samples (rows fine_cover and fine_cover_mc). ``test_largest_step_by_hand``, ``test_largest_step_first_and_last`` and ``test_largest_step_per_fine_end`` hold the step search to hand-made tables of stage delays given in both orders. On the test line, a bit 3 that makes the largest step 0.2 ps longer than the fine range by hand reads -0.23 ps and fails, and one 0.2 ps shorter reads 0.17 ps and passes (``test_limit_edges``).
+     - Measurement answered; the circuit side is open until the topology study (``ttd:*``)
    * - 5
      - Own extraction gave routes no inductance
      - ``test_route_of_100_um_on_topmetal2`` in ``tests/python/test_inductance.py`` holds the partial-inductance code's 100 um TopMetal2 route of 8 um width to the closed-form bar within 10 %: 68.46 pH against 68.50 pH. ``route_inductance`` in ``python/suwline/inductance.py`` gives routes their inductance. The line's extraction, which must add it to every route longer than 20 um, is not built yet.
@@ -60,8 +60,8 @@ Cases of the second reading
      - State
    * - 1
      - The code table gave 011 as 33 ps
-     - ``python/suwline/codes.py`` lists the eight codes once, and ``tests/python/test_codes.py`` holds each to the sum of its bits (011 is 44 ps, 110 and 101 are 33 ps). The sparam bench will hold each code's measured delay to that table.
-     - Table answered; the bench is not built yet (``ttd:spec:code_table``)
+     - ``python/suwline/codes.py`` lists the eight codes once, and ``tests/python/test_codes.py`` holds each to the sum of its bits (011 is 44 ps, 110 and 101 are 33 ps). The sparam bench prints code_error_ps, the largest deviation of a code's 6 GHz delay over code 000 at the same fine end from that table. ``test_code_table_swapped`` reads a line whose 011 gives 33 ps as 11 ps off, ``test_code_error_by_hand`` holds the figure to a hand-made table in both orders, and the test line with a 13 ps bit 1 reads 2.10 ps against 2.08 ps by hand. The row that judges code_error_ps is written with the line's configuration.
+     - Measurement answered; the row waits for the line (``ttd:spec:code_table``)
    * - 2
      - The extracted line keeps its spiral resistance at room temperature when hot
      - The line's own extraction will give every metal resistor the metal's temperature coefficients, and a test will hold its IN-to-OUT resistance at 125 C to a hand sum. The same gap shows on the switch today, see below.

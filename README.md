@@ -2,7 +2,7 @@
 
 suwline is a Rust library of layout primitives for IHP SG13G2, drawn for the 1.2 V sg13_lv devices, and a broadband passive true-time-delay line from 2 to 12 GHz built from them. The line is delivered as signed-off IP to an RF lab for a phased-array receive tile. Each primitive is a typed generator that writes one cell with its SPICE subcircuit, GDS structure and LEF macro, and every cell is signed off alone and in a tiled pair.
 
-This release holds the switch, the square spiral inductor and the grounded shield, each with its pair. The other primitives and the delay line are listed in `signoff/pending` until they are built.
+This release holds the switch, the square spiral inductor and the grounded shield, each with its pair, the design equations of the line's cells, and the line's sparam and fine benches, tested on an ideal test line. The other primitives and the delay line are listed in `signoff/pending` until they are built.
 
 ## Cells
 
@@ -22,7 +22,7 @@ This release holds the switch, the square spiral inductor and the grounded shiel
 | CTRL | input | gate control on Metal1, VDD turns the switch on |
 | VSS | ground | body and substrate ring on Metal1 |
 
-doc/primitives.rst gives each cell's figures at each corner.
+doc/primitives.rst gives each cell's figures at each corner. doc/equations.rst derives the cell equations and recomputes the reference cell, and doc/benches.rst describes the line's benches and the figures they print.
 
 The kit has no model for its inductor2 device, so `make` also writes the spiral model `build/models/inductor2.spice`, which every simulation includes, and extracts the spiral cells itself with Magic (`python/suwline/extraction.py`), because Magic cannot extract an inductor.
 
@@ -53,9 +53,9 @@ The run ends with SIGNOFF OPEN while `signoff/pending` lists parts that are not 
 | path | holds |
 |---|---|
 | src/ | the crate: technology constants, GDS, LEF and SPICE writers, generators in src/primitives, the `suwline` command |
-| python/suwline/ | bench post-processing, partial inductance, the own extraction and the coarse code table |
+| python/suwline/ | bench post-processing, S-parameter figures, design equations, partial inductance, the own extraction and the coarse code table |
 | benches/ | ngspice decks and their post-scripts |
 | signoff/ | the sign-off configuration, the copied specification lock and the pending list |
 | tests/ | Rust integration tests, Python tests in tests/python, own inputs in tests/cases |
 | views/ | committed SPICE, LEF and model views |
-| doc/ | primitive figures and the design review table |
+| doc/ | primitive figures, design equations, line benches and the design review table |
