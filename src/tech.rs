@@ -28,12 +28,14 @@ pub enum Layer {
     TopMetal1,
     TopVia2,
     TopMetal2,
+    Mim,
+    Vmim,
     Ind,
     Text,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 21] = [
+    pub const ALL: [Layer; 23] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -53,6 +55,8 @@ impl Layer {
         Layer::TopMetal1,
         Layer::TopVia2,
         Layer::TopMetal2,
+        Layer::Mim,
+        Layer::Vmim,
         Layer::Ind,
         Layer::Text,
     ];
@@ -79,6 +83,8 @@ impl Layer {
             Layer::TopMetal1 => "TopMetal1",
             Layer::TopVia2 => "TopVia2",
             Layer::TopMetal2 => "TopMetal2",
+            Layer::Mim => "MIM",
+            Layer::Vmim => "Vmim",
             Layer::Ind => "IND",
             Layer::Text => "TEXT",
         }
@@ -106,6 +112,8 @@ impl Layer {
             Layer::TopMetal1 => 126,
             Layer::TopVia2 => 133,
             Layer::TopMetal2 => 134,
+            Layer::Mim => 36,
+            Layer::Vmim => 129,
             Layer::Ind => 27,
             Layer::Text => 63,
         }
@@ -189,6 +197,12 @@ rules! {
     TV2_D = "TV2_d", 500;
     TM2_A = "TM2_a", 2000;
     TM2_B = "TM2_b", 2000;
+    TV1_A = "TV1_a", 420;
+    TV1_D = "TV1_d", 420;
+    MIM_A = "Mim_a", 1140;
+    MIM_B = "Mim_b", 600;
+    MIM_C = "Mim_c", 600;
+    MIM_D = "Mim_d", 360;
 }
 
 /// Sheet resistance of rppd at the typical corner, ohm per square (cornerRES.lib, rsh_rppd).
@@ -223,6 +237,13 @@ pub const METAL_TC2: f64 = 0.0;
 /// Oxide from the top of Metal1 to the bottom of TopMetal2, and from TopMetal1 to TopMetal2, metre (sg13g2_typ.itf).
 pub const METAL1_TO_TOP_METAL2_M: f64 = 9.73e-6;
 pub const TOP_METAL1_TO_TOP_METAL2_M: f64 = 2.8e-6;
+
+/// Capacitance of cap_cmim per area, F/m2, and per perimeter, F/m (cornerCAP.lib cap_typ, capacitors_mod.lib CJSW).
+pub const MIM_AREA_F_M2: f64 = 1.5e-3;
+pub const MIM_PERIMETER_F_M: f64 = 40e-12;
+
+/// Largest area of one MIM device, um2 (MIM.g).
+pub const MIM_LARGEST_UM2: i64 = 5_625;
 
 /// Relative permittivity of the inter-metal oxide (sg13g2_typ.itf).
 pub const OXIDE_PERMITTIVITY: f64 = 4.1;

@@ -1,9 +1,11 @@
 //! Layout primitives
 
+pub mod mim;
 pub mod pair;
 pub mod shield;
 pub mod spiral;
 pub mod switch;
+pub mod varactor;
 
 use std::fmt;
 
@@ -71,6 +73,8 @@ pub struct Library {
     pub switch: switch::Switch,
     pub spiral: spiral::Spiral,
     pub shield: shield::Shield,
+    pub varactor: varactor::MosCapacitanceArray,
+    pub mim: mim::MimCapacitorArray,
 }
 
 /// Every delivered cell, each alone and in a tiled pair.
@@ -78,9 +82,18 @@ pub fn library(parameters: &Library) -> Result<Vec<crate::cell::Cell>, Parameter
     let switch = parameters.switch.generate()?;
     let spiral = parameters.spiral.generate()?;
     let shield = parameters.shield.generate()?;
+    let varactor = parameters.varactor.generate()?;
+    let mim = parameters.mim.generate()?;
     let switch_pair = pair::tiled_pair(&switch, "switch_pair", &["VSS"], switch::RING_OVERLAP);
     let spiral_pair = pair::tiled_pair(&spiral, "spiral_pair", &["VSS"], shield::FRAME_OVERLAP);
     let shield_pair = pair::tiled_pair(&shield, "shield_pair", &["VSS"], shield::FRAME_OVERLAP);
+    let varactor_pair = pair::tiled_pair(
+        &varactor,
+        "mos_capacitance_array_pair",
+        &["VSS"],
+        switch::RING_OVERLAP,
+    );
+    let mim_pair = pair::tiled_pair(&mim, "mim_capacitor_array_pair", &[], -mim::PAIR_GAP);
     Ok(vec![
         switch,
         switch_pair,
@@ -88,5 +101,9 @@ pub fn library(parameters: &Library) -> Result<Vec<crate::cell::Cell>, Parameter
         spiral_pair,
         shield,
         shield_pair,
+        varactor,
+        varactor_pair,
+        mim,
+        mim_pair,
     ])
 }

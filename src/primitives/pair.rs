@@ -12,7 +12,8 @@ fn renamed(name: &str, copy: usize, joined: &[&str]) -> String {
 
 /// Place two copies of a ringed cell side by side, overlapping by `overlap` so that they share one ring side.
 ///
-/// Ports named in `joined` are shared; every other port gets the suffix 1 or 2.
+/// Ports named in `joined` are shared; every other port gets the suffix 1 or 2. A cell without a ring
+/// joins no port and takes a negative overlap, the space between the copies.
 pub fn tiled_pair(cell: &Cell, name: &str, joined: &[&str], overlap: i64) -> Cell {
     let step = cell.bounds().width() - overlap;
 
@@ -51,11 +52,18 @@ pub fn tiled_pair(cell: &Cell, name: &str, joined: &[&str], overlap: i64) -> Cel
     let schematic = Subcircuit {
         name: name.to_string(),
         ports: ports.iter().map(|port| port.name.clone()).collect(),
-        comments: vec![format!(
-            "Two {} cells side by side on one shared substrate ring, {} joined",
-            cell.name,
-            joined.join(" and ")
-        )],
+        comments: vec![if joined.is_empty() {
+            format!(
+                "Two {} cells side by side, {} nm apart",
+                cell.name, -overlap
+            )
+        } else {
+            format!(
+                "Two {} cells side by side on one shared substrate ring, {} joined",
+                cell.name,
+                joined.join(" and ")
+            )
+        }],
         lines,
     };
     let mut subcircuits = cell.subcircuits.clone();

@@ -332,7 +332,7 @@ impl Switch {
 }
 
 /// Draw a p+ substrate ring whose Activ starts at the edge of `inner`, and label it VSS.
-fn draw_ring(cell: &mut Cell, inner: Rect) {
+pub fn draw_ring(cell: &mut Cell, inner: Rect) {
     let outer = inner.grown(RING_WIDTH);
     let sides = [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
