@@ -21,15 +21,16 @@ def tool(name):
     return found
 
 
-def run_deck(deck, stand_in, folder):
+def run_deck(deck, stand_in, folder, vdd=1.2):
     """Run a bench deck in its own folder with a stand-in cell and vdd in front, as signoff puts its header.
 
-    stand_in is a file of tests/cases, or a list of them that go in front in that order.
+    stand_in is a file of tests/cases, or a list of them that go in front in that order. vdd is the
+    supply in volts, 1.2 V at the typical corner unless given.
     """
     stand_ins = [stand_in] if isinstance(stand_in, str) else list(stand_in)
     title, *body = (BENCHES / deck).read_text().splitlines()
     cells = [(CASES / name).read_text() for name in stand_ins]
-    (folder / deck).write_text("\n".join([title, ".param vdd=1.2", *cells, *body]) + "\n")
+    (folder / deck).write_text("\n".join([title, f".param vdd={vdd}", *cells, *body]) + "\n")
     done = subprocess.run([tool("ngspice"), "-b", deck], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     if done.returncode != 0 or NGSPICE_ERROR.search(log):

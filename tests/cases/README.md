@@ -66,3 +66,41 @@ test_line.sp is a subcircuit `ttd` of ideal inductors, capacitors and B-source s
 | line_fine_over.sp | the same with 25.6156 ps, 0.2 ps shorter |
 
 The resistors follow from a reflection of R/(100 + R) and a transmission of 100/(100 + R). The bit lengths and fine capacitances of the last six files were solved once from the hand calculation in tests/python/test_line_benches.py for the figure that their names give. The tests break copies of the data files that the decks write on line_nominal.sp, one kind of damage at a time, and keep no broken files here.
+
+## Stand-ins for the varactor
+
+Each is a subcircuit named `mos_capacitance_array` or `mos_capacitance_array_pair`, put in front of benches/varactor.sp or benches/varactor_pair.sp. Every varactor in them is a `tanh_varactor`, a behavioural capacitor C = base + span (1 + sense tanh((v(TUNE) - centre) / width)) from LINE, in series with a resistor to VSS. ngspice 45 takes such a capacitor at its operating point in an AC analysis, so each TUNE step reads the capacitance at its own voltage. tests/python/test_varactor_bench.py works every figure out by hand from these values.
+
+| file | holds |
+|---|---|
+| varactor_rising.sp | 20 to 68 fF, rising around 0.425 V over 80 mV, with 10 ohm |
+| varactor_falling.sp | the same varactor mirrored, 68 fF at 0 V falling to 20 fF |
+| varactor_swing_past.sp | a span of 21.75 fF with 10 ohm, which reads a swing of 43.46 fF |
+| varactor_swing_inside.sp | a span of 22.25 fF with 10 ohm, which reads 44.46 fF |
+| varactor_q_past.sp | the rising varactor with 39.8047 ohm, a Q of 9.8 at VDD |
+| varactor_q_inside.sp | the rising varactor with 38.2437 ohm, a Q of 10.2 at VDD |
+| varactor_pair_ideal.sp | two halves with unequal values, the rising varactor and 16 to 62 fF around 0.325 V with 20 ohm |
+| varactor_pair_exchanged.sp | the same halves exchanged |
+| varactor_pair_swing_edges.sp | a swing of 44.46 fF in half 1 and 43.46 fF in half 2 |
+| varactor_pair_q_edges.sp | a Q of 9.8 in half 1 and 10.2 in half 2 |
+
+The swing and Q of the edge files lie just either side of the varactor rows in signoff/primitives.toml, a swing of at least 44 fF and a Q of at least 10.
+
+## Stand-ins for the MIM capacitor
+
+Each is a subcircuit named `mim_capacitor_array` or `mim_capacitor_array_pair`, put in front of benches/mim.sp or benches/mim_pair.sp. Every capacitor in them is a `series_capacitor`, a capacitor in series with a resistor.
+
+| file | holds |
+|---|---|
+| mim_series.sp | 2 pF with 0.5 ohm |
+| mim_capacitance_past.sp | 1.79 pF with 0.2 ohm, which reads 1789.67 fF at 6 GHz |
+| mim_capacitance_inside.sp | 1.81 pF with 0.2 ohm, which reads 1809.66 fF |
+| mim_pair_ideal.sp | two halves with unequal values, 2 pF with 0.5 ohm and 2.2 pF with 0.4 ohm |
+| mim_pair_exchanged.sp | the same halves exchanged |
+| mim_pair_edges.sp | 1.81 pF in half 1 and 1.79 pF in half 2, each with 0.2 ohm |
+
+A series R-C reads Im(Y) / w = C / (1 + (wRC)^2) and a Q of 1 / (wRC), which is why the edge files read a little below their capacitors.
+
+## Varactor and MIM data files
+
+The varactor and MIM tests keep no data files here. They break copies of the files that the decks write on varactor_rising.sp and mim_series.sp, one kind of damage at a time, in a temporary folder.
