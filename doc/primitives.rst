@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-The primitives are the cells that the delay line is drawn from. Each one is a typed generator in ``src/primitives`` that writes a SPICE subcircuit, a GDS structure and a LEF macro from one parameter set, and each is signed off alone and in a tiled pair by ``signoff run signoff/primitives.toml``. This page covers the switch, the square spiral inductor and the grounded shield, each with its pair.
+The primitives are the cells that the delay line is drawn from. Each one is a typed generator in ``src/primitives`` that writes a SPICE subcircuit, a GDS structure and a LEF macro from one parameter set, and each is signed off alone and in a tiled pair by ``signoff run signoff/primitives.toml``. This page covers the switch, the square spiral inductor, the grounded shield, the MOS capacitance array and the MIM capacitor array, each with its pair.
 
 Switch
 ------
@@ -474,6 +474,301 @@ The shield holds no device, so its bench reads the drawn layout. ``benches/shiel
 
 The shield pair shares one frame side like the spiral pair. Both frames keep their cut, so the pair closes no loop either.
 
+MOS capacitance array
+---------------------
+
+The MOS capacitance array is the varactor of the fine section's shunt branches. Its units are sg13_lv_nmos devices whose drain and source sit on LINE and whose gates sit on TUNE. The body and a p+ substrate ring sit at VSS. With LINE at 0 V DC, the channel inverts as TUNE rises towards VDD, so the capacitance from LINE rises with TUNE. In the line, TUNE is the fine cell's tuning node, held at RF ground by a MIM capacitor array and fed from VTUNE.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+     - Function
+   * - LINE
+     - analog
+     - Metal2
+     - drains and sources, the bus below every row
+   * - TUNE
+     - analog
+     - Metal1
+     - gates, the bar over the gate bus above every row
+   * - VSS
+     - ground
+     - Metal1
+     - body and substrate ring
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Drawable range
+   * - ``finger_width_nm``
+     - 1100
+     - 500 to 5000 on the 5 nm grid
+   * - ``length_nm``, gate length
+     - 300
+     - 300 to 2000 on the 5 nm grid
+   * - ``fingers`` of one unit
+     - 5
+     - 1 to 20
+   * - ``rows``, ``columns`` of units
+     - 1, 3
+     - 1 to 8, 1 to 16
+
+The gate is at least 0.3 um long, because at 0.13 um the overlap capacitance holds the tuning ratio near 1.5. The default has 16.5 um of gate in three units of five fingers. The plan asked for 15 um in 15 fingers, which swung 48.7 fF at tt in the schematic run of doc/design_review.rst. Extracted, the same 15 um swung only 44.2 fF at tt and 41.5 fF at slow_hot. The reason is that the kit's model takes a shorter overlap for an extracted device (its ``pre_layout = 0``) than for a schematic one. The fingers were therefore widened from 1.0 to 1.1 um.
+
+Layout
+~~~~~~
+
+Each unit is one Activ island with its fingers across it, and the units of a row stand 0.5 um apart. The gates run up into one gate bus along the row, contacted all along its length under the TUNE bar. The source and drain strips carry one column of contacts under a Metal1 strip of contact width, and every strip runs down into the LINE bus. The LINE bus is Metal1 under Metal2, 1 um wide, joined by a Via1 array, so every unit reaches LINE through a short strip. Rows stack upwards, with their TUNE bars joined by a Metal1 strap at the left and their LINE buses by a Metal2 strap at the right. The ring clears every inner shape by 0.4 um, as the switch's does.
+
+Figures
+~~~~~~~
+
+The varactor bench ``benches/varactor.sp`` drives LINE at 0 V DC and reads Y = I/V at 6 GHz. It holds TUNE with a DC source and steps it from 0 V to VDD in 50 mV steps, with VDD always as the last point. ``benches/varactor_post.py`` prints the figures below.
+
+.. list-table:: Bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``capacitance_low_ff``, ``capacitance_high_ff``
+     - Im(Y)/w at TUNE = 0 V and at TUNE = VDD
+   * - ``swing_ff``, ``ratio``
+     - the high less the low capacitance, and the high over the low
+   * - ``q_low``, ``q_high``, ``q_min``
+     - Im(Y)/Re(Y) at the two ends, and the lower of the two
+   * - ``slope_ff_per_v``, ``slope_at_v``
+     - the steepest change of capacitance between adjacent steps, and the midpoint of those two steps
+
+The table gives the extracted array from ``signoff run signoff/primitives.toml``. Each corner's full figures come from ``signoff sim signoff/primitives.toml varactor --corner CORNER``. signoff extracts the layout with Magic, with resistance and capacitance.
+
+.. list-table:: Extracted MOS capacitance array, default
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Row
+   * - Capacitance at TUNE = 0 V
+     - 33.8 fF
+     - 35.7 fF
+     - 32.7 fF
+     -
+   * - Capacitance at TUNE = VDD
+     - 82.3 fF
+     - 81.3 fF
+     - 84.0 fF
+     -
+   * - Swing
+     - 48.5 fF
+     - 45.6 fF
+     - 51.3 fF
+     - at least 44 fF
+   * - Ratio
+     - 2.43
+     - 2.28
+     - 2.57
+     -
+   * - Q at 0 V
+     - 423
+     - 400
+     - 434
+     -
+   * - Q at VDD
+     - 126
+     - 134
+     - 120
+     -
+   * - Least Q
+     - 126
+     - 134
+     - 120
+     - at least 10
+   * - Steepest slope
+     - 208 fF/V at 0.325 V
+     - 157 fF/V at 0.325 V
+     - 257 fF/V at 0.325 V
+     -
+
+The swing row comes from the plan's fine section, whose nodes swing about 48 fF at tt, and from the bare device's 45.8 fF at its slowest corner. The Q row keeps the twelve fine cells' loss in their varactors under about 1 dB at 10 GHz, because a varactor of quality q adds about w C Z0 / 2q neper to each cell. The extracted array reads 33.8 fF at 0 V at tt, against 23.6 fF for the schematic (``--schematic``), so about 10 fF more of fixed capacitance sits on LINE. The contacts and strips in series with the channel bring Q at VDD from 196 in the schematic to 126. The topology study must take the extracted figures, and its fine cells carry 33.8 fF per varactor before any route.
+
+.. list-table:: Capacitance against TUNE, extracted, same runs
+   :header-rows: 1
+
+   * - TUNE
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 0 V
+     - 33.8 fF
+     - 35.7 fF
+     - 32.7 fF
+   * - 0.2 V
+     - 34.9 fF
+     - 38.4 fF
+     - 33.6 fF
+   * - 0.25 V
+     - 37.5 fF
+     - 42.5 fF
+     - 36.6 fF
+   * - 0.3 V
+     - 44.7 fF
+     - 49.6 fF
+     - 46.6 fF
+   * - 0.35 V
+     - 55.1 fF
+     - 57.4 fF
+     - 59.5 fF
+   * - 0.4 V
+     - 63.4 fF
+     - 63.7 fF
+     - 67.6 fF
+   * - 0.45 V
+     - 68.7 fF
+     - 68.1 fF
+     - 72.2 fF
+   * - 0.5 V
+     - 72.1 fF
+     - 71.2 fF
+     - 75.0 fF
+   * - 0.6 V
+     - 75.9 fF
+     - 75.1 fF
+     - 78.2 fF
+   * - 0.8 V
+     - 79.5 fF
+     - 78.9 fF
+     - 81.2 fF
+   * - 1.0 V
+     - 81.3 fF
+     - 80.8 fF
+     - 82.7 fF
+   * - VDD
+     - 82.3 fF at 1.2 V
+     - 81.3 fF at 1.08 V
+     - 84.0 fF at 1.32 V
+
+As in the design review's run, most of the change falls within 0.2 V around the threshold, from about 0.25 to 0.45 V. This is the region that the iip3 bench must sweep.
+
+Hand check
+~~~~~~~~~~
+
+``test_varactor_at_vdd_against_its_oxide`` in ``tests/python/test_array_hand_checks.py`` simulates the committed schematic view with the kit's models at tt through the same deck and post-script. It compares the capacitance at VDD with the oxide capacitance of the drawn gate, 3.9 e0 / 2.24 nm over 16.5 um by 0.3 um, which is 76.3 fF. To that it adds the overlap oxide of 29.4 nm on both sides of every finger under 2 nm, which is 16.8 fF. The hand sum is 93.1 fF, and the schematic reads 77.1 fF, 83 % of it. The inverted channel lies a little below the oxide, so the hand sum is an upper figure. The test holds the simulated value between 75 % and 105 % of the hand sum, and the swing between half the gate oxide and all of it. The extracted array's 82.3 fF at tt is 88 % of the same hand sum.
+
+Crossings
+~~~~~~~~~
+
+The varactor bench was run once at the crossings, outside CI, on the extracted array. Each command is ``signoff sim signoff/primitives.toml varactor`` with the options in the first column.
+
+.. list-table:: Extracted array at the crossings
+   :header-rows: 1
+
+   * - Options
+     - Process, supply, temperature
+     - Swing
+     - Least Q
+     - Steepest slope
+   * - ``--corner slow_hot --at temp=-40``
+     - ss, 1.08 V, -40 C
+     - 46.6 fF
+     - 130
+     - 258 fF/V at 0.425 V
+   * - ``--corner fast_cold --at temp=125 --at vdd=1.08``
+     - ff, 1.08 V, 125 C
+     - 49.0 fF
+     - 125
+     - 158 fF/V at 0.225 V
+   * - ``--corner fast_cold --at temp=125``
+     - ff, 1.32 V, 125 C
+     - 50.1 fF
+     - 122
+     - 158 fF/V at 0.225 V
+
+Both rows hold at the crossings. The cold slow corner is the steepest, at 258 fF/V, above the 257 fF/V of fast_cold, and its threshold moves up to 0.425 V. The hot fast corner moves it down to 0.225 V. So across corners and crossings the threshold region spans about 0.2 to 0.45 V, which the iip3 bench's sweep must cover. Passives at the opposite extreme from the transistors were not run, because ``--at`` does not reach the capacitor corner, and the array holds no passive device.
+
+The bench's method is tested in ``tests/python/test_varactor_bench.py`` on ideal stand-ins: a capacitance that rises with TUNE as a tanh with a series resistor, its mirror image that falls with TUNE, and pairs of unequal halves in both orders. Each figure agrees with its hand value within 1 %. Stand-ins just past and just inside each row land on their sides of it, and the sweep ends at VDD for 1.08, 1.2 and 1.32 V. Missing, empty, truncated, garbled, NaN and wrongly headed data make the post-script fail.
+
+MOS capacitance array pair
+--------------------------
+
+The pair places two arrays side by side so that they share one side of the substrate ring. Its ports are LINE1 and TUNE1 of the left array, LINE2 and TUNE2 of the right one, and VSS. Its bench ``benches/varactor_pair.sp`` sweeps both halves in one run. Each half reads the single array's figures within 0.1 % (least Q 126.3 against 126.25 at tt), and the pair is held to the same rows.
+
+MIM capacitor array
+-------------------
+
+The MIM capacitor array holds a fine cell's tuning node at RF ground. Its units are the kit's cap_cmim devices, each a square MIM between a Metal5 bottom plate and a TopMetal1 top plate.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+     - Function
+   * - TOP
+     - analog
+     - TopMetal1
+     - top plate over every unit
+   * - BOT
+     - analog
+     - Metal5
+     - bottom plate under every unit, with a 2 um tab below the array
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Drawable range
+   * - ``unit_side_nm``, side of one square unit
+     - 18500
+     - 2000 to 75000, a multiple of 10 nm
+   * - ``rows``, ``columns`` of units
+     - 2, 2
+     - 1 to 8 each
+
+Each unit is at most 75 um square, the kit's largest MIM device (MIM.g). The units stand 1.2 um apart over one Metal5 plate that runs 0.6 um beyond them. The Vmim cuts are 0.42 um squares, spaced 0.84 um, kept 0.6 um inside the MIM. So one TopMetal1 plate, 0.1 um inside the array's outer edge, can take every cut. The default is four units of 18.5 um, 2.065 pF by the kit's 1.5 fF per um2 and 0.04 fF per um of edge. The unit count is kept small, because signoff's extraction takes minutes for a few hundred units. Magic's resistance extraction can fail on a cell without MOS devices, so the MIM cells are extracted with capacitance only.
+
+Figures
+~~~~~~~
+
+``benches/mim.sp`` drives TOP at 6 GHz with BOT grounded, and ``benches/mim_post.py`` prints ``capacitance_ff``, Im(Y)/w, and ``q``, Im(Y)/Re(Y).
+
+.. list-table:: Extracted MIM capacitor array, default, from ``signoff sim signoff/primitives.toml mim --corner CORNER``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Row
+   * - Capacitance
+     - 2078 fF
+     - 2285 fF
+     - 1873 fF
+     - at least 1800 fF
+   * - Q at 6 GHz
+     - 940
+     - 854
+     - 1045
+     -
+
+slow_hot takes the kit's worst-case capacitor corner and fast_cold its best case, 10 % above and below typical. The row asks for the typical 2 pF less those 10 %.
+
+The hand check is ``test_mim_against_its_area_and_edge`` in ``tests/python/test_array_hand_checks.py``. The drawn area times the kit's capacitance per area plus its edge is 4 x (1.5 fF/um2 x 342.25 um2 + 0.04 fF/um x 74 um), which is 2065.3 fF. The schematic simulates to 2065.3 fF, and the test holds it within 5 %. The extracted array reads 2078.3 fF at tt, 0.6 % above the hand figure. Magic adds 7.7 fF from TOP to BOT, where the top plate lies over Metal5 outside the MIM.
+
+A fine cell's tuning node sees the MIM in series with the varactor's gate. At 2 GHz the extracted MIM is 38.3 ohm, and the varactor at VDD is 967 ohm. That is a ratio of 25, so the MIM takes about 4 % of the varactor's capacitance at VDD. ``test_mim_holds_the_tuning_node_at_rf_ground`` holds the schematic ratio, 26.8, to at least 20.
+
+MIM capacitor array pair
+------------------------
+
+The pair places two arrays 2 um apart, with no port shared. Its ports are TOP1, BOT1, TOP2 and BOT2. Its bench measures both halves in one run, each within 0.1 % of the single array, and the pair is held to the same row.
+
 Planted faults
 --------------
 
@@ -494,6 +789,9 @@ signoff plants each patch of ``tests/faults`` in a copy of the project, rebuilds
    * - ``spiral_sheet_resistance.patch``
      - takes TopMetal1's sheet resistance for the spiral's turns in the model
      - spiral_resistance
+   * - ``halved_varactor_width.patch``
+     - draws the varactor's fingers half as wide, 0.55 um
+     - varactor_swing, with 23.0 to 25.9 fF
 
 CI time
 -------

@@ -2,7 +2,7 @@
 
 suwline is a Rust library of layout primitives for IHP SG13G2, drawn for the 1.2 V sg13_lv devices, and a broadband passive true-time-delay line from 2 to 12 GHz built from them. The line is delivered as signed-off IP to an RF lab for a phased-array receive tile. Each primitive is a typed generator that writes one cell with its SPICE subcircuit, GDS structure and LEF macro, and every cell is signed off alone and in a tiled pair.
 
-This release holds the switch, the square spiral inductor and the grounded shield, each with its pair, the design equations of the line's cells, and the line's sparam and fine benches, tested on an ideal test line. The other primitives and the delay line are listed in `signoff/pending` until they are built.
+This release holds the switch, the square spiral inductor, the grounded shield, the MOS capacitance array and the MIM capacitor array, each with its pair, the design equations of the line's cells, and the line's sparam and fine benches, tested on an ideal test line. The other primitives and the delay line are listed in `signoff/pending` until they are built.
 
 ## Cells
 
@@ -14,12 +14,18 @@ This release holds the switch, the square spiral inductor and the grounded shiel
 | spiral_pair | LA1, LB1, LA2, LB2, VSS | two spirals side by side, their shields sharing one frame side |
 | shield | VSS | Metal1 strips across the spiral's current, hung from a frame on a p+ tap, cut once so that no loop closes |
 | shield_pair | VSS | two shields sharing one frame side |
+| mos_capacitance_array | LINE, TUNE, VSS | MOS varactor, three units of sg13_lv_nmos W = 5.5 um in 5 fingers, L = 0.3 um, drain and source on LINE and gates on TUNE, 48.5 fF of swing at tt |
+| mos_capacitance_array_pair | LINE1, TUNE1, LINE2, TUNE2, VSS | two varactors side by side on one shared substrate ring |
+| mim_capacitor_array | TOP, BOT | four cap_cmim units of 18.5 um square, 2.08 pF at tt |
+| mim_capacitor_array_pair | TOP1, BOT1, TOP2, BOT2 | two MIM arrays 2 um apart |
 
 | port | direction | function |
 |---|---|---|
 | A, B | analog | switch terminals on Metal3 buses; either may be the drain |
 | LA, LB | analog | spiral ends on TopMetal2 pads, LA outer and LB inner |
 | CTRL | input | gate control on Metal1, VDD turns the switch on |
+| LINE, TUNE | analog | varactor drains and sources on a Metal2 bus, and gates on a Metal1 bar |
+| TOP, BOT | analog | MIM top plate on TopMetal1 and bottom plate on Metal5 |
 | VSS | ground | body and substrate ring on Metal1 |
 
 doc/primitives.rst gives each cell's figures at each corner. doc/equations.rst derives the cell equations and recomputes the reference cell, and doc/benches.rst describes the line's benches and the figures they print.
