@@ -796,7 +796,7 @@ signoff plants each patch of ``tests/faults`` in a copy of the project, rebuilds
 CI time
 -------
 
-``.ci/run`` prints the time of each step. A clean clone on two cores, with an empty HOME, took the times below, with the spiral, the shield, their pairs and three planted faults.
+``.ci/run`` prints the time of each step. A clean clone of e33beea on two cores, with an empty HOME, took the times below. That release holds the switch, the spiral, the shield, the MOS capacitance array and the MIM capacitor array, their pairs, and four planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -804,14 +804,14 @@ CI time
    * - Step
      - Time
    * - Install
-     - 8 s
+     - 11 s
    * - Build (``make``), with the spiral extraction
-     - 30 s
+     - 39 s
    * - Tests (``make test``)
-     - 18 s
+     - 72 s
    * - Sign-off of the primitives
-     - 28 s
+     - 46 s
    * - Total
-     - 84 s
+     - 168 s
 
 The plan's estimates of 4 minutes for install and build, 3 for the tests and 6 for the primitives' sign-off hold with room to spare for this release.
