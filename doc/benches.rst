@@ -90,6 +90,132 @@ The deck runs ``sp lin 3 5.99e9 6.01e9``, the sparam bench's three points around
 
 The largest step is always measured and never taken as 11 ps. The stages are 0, 11, 22, 33, 44 and 55 ps. Where a stage has two codes (010 and 001, and 110 and 101), every code of it is stepped to and from every code of the stages beside it. The step therefore holds whichever code the beam table uses for a stage. A fine range is the size of the change, so a line whose delay falls as VTUNE rises gives the same figures.
 
+The supply bench
+----------------
+
+The supply bench measures how far the line's delay moves when the switch-gate supply steps 10 % down or up. It carries the supply_shift row of the specification, a change of at most 1 ps in the group delay at 6 GHz in every state. The deck ``benches/supply.sp`` has the fine bench's ports and its ``sp lin 3 5.99e9 6.01e9``, and scales the supply by the parameter ``step``.
+
+.. list-table:: Drive of the supply bench
+   :header-rows: 1
+
+   * - Port
+     - Drive in the deck
+   * - IN, OUT
+     - ports 1 and 2 of the S-parameter analysis, 50 ohm at 0 V DC
+   * - B1, B2, B3
+     - 0 V or the corner's VDD times step, by state
+   * - VTUNE
+     - 0 V at fine low, the corner's VDD at fine high, whatever the step
+   * - VDD
+     - the corner's VDD times step
+   * - VSS
+     - ground, node 0
+
+The bits step with VDD because they come from logic on the same supply. VTUNE is held apart from VDD, and the specification steps only the switch-gate supply, so VTUNE stays where the fine bench puts it.
+
+For each of the sixteen states, in the fine bench's order, the deck runs step = 1, 0.9 and 1.1 in turn, each with ``alterparam`` and ``reset``. Each run writes ``supply_B1B2B3_F_K.data``, where F is 0 at fine low and 1 at fine high, and K is 0 at the nominal supply, 1 at 10 % down and 2 at 10 % up. ``benches/supply_post.py`` reads the 48 files and takes each state's group delay at 6 GHz at each supply exactly as the fine bench does. It prints these figures.
+
+.. list-table:: Figures of the supply bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Specification row
+   * - shift_ps
+     - the largest size of a state's change in delay from its delay at the nominal supply, over the sixteen states and both steps
+     - supply_shift, at most 1 ps
+   * - shift_down_ps
+     - the change largest in size for the step 10 % down, with its sign
+     - none
+   * - shift_up_ps
+     - the change largest in size for the step 10 % up, with its sign
+     - none
+
+A positive change means the line is slower at the stepped supply. The post-script also prints each state's nominal delay and its two changes to standard error, and names the state and step of the largest change. Where several changes are equal in size, it names the first in the deck's order, 000 fine low first and 111 fine high last, with the step down before the step up. It refuses a missing, empty, truncated, garbled, NaN or wrongly headed file as the fine post-script does, names the file, and prints no figure.
+
+You run it as you run the fine bench. In a signoff configuration the bench is named ``supply``, on the cell ``ttd``, with the deck ``benches/supply.sp`` and the post-script ``python3 benches/supply_post.py``, which reads the run folder from ``SIGNOFF_DIR``. The bench's name gives the row's figure ``supply.shift_ps``. Outside signoff, put the header and the line's netlist in front of the deck as for the other benches, and give the post-script the folder::
+
+    python3 benches/supply_post.py RUN_FOLDER
+
+The supply ladder
+~~~~~~~~~~~~~~~~~
+
+``tests/cases/supply_ladder.sp`` is a subcircuit ``ttd`` with the line's ports for the tests of this bench. It is eight matched pi cells of 2.75 ps at 50 ohm, 137.5 pH with 27.5 fF at each end, from IN to OUT. At the node between the fourth and fifth cell it has one behavioural capacitor to VSS.
+
+C = shunt_ff (1 + s (V(VDD) / 1.2 V - 1))
+
+ngspice 45 takes this capacitor at its operating point in the sp analysis, so each step of the supply reads C at its own VDD. The sensitivity s is sensitivity_b3_low or sensitivity_b3_high by the level of B3, times 1 + sensitivity_step for each of B1, B2 and VTUNE that is high. A sensitivity of 1 moves C by 10 % with each step. Each file ``tests/cases/supply_*.sp`` holds one set of values, and the tests put it after the ladder.
+
+.. list-table:: Supply ladder files
+   :header-rows: 1
+
+   * - File
+     - Values
+   * - supply_tracking.sp
+     - 200 fF with a sensitivity of 1 in every state
+   * - supply_first.sp
+     - 200 fF that follows VDD only while B3 is low, with a sensitivity of 1 in 000 fine low, the deck's first state, and less in the others
+   * - supply_last.sp
+     - 200 fF that follows VDD only while B3 is high, with a sensitivity of 1 in 111 fine high, the deck's last state, and less in the others
+   * - supply_past.sp
+     - 228.1994 fF with a sensitivity of 2, a shift of 1.02 ps by hand
+   * - supply_inside.sp
+     - 216.9038 fF with a sensitivity of 2, a shift of 0.98 ps by hand
+   * - supply_plain.sp
+     - no shunt, so nothing follows VDD
+
+A shunt C on a matched 50 ohm line sees the two halves in parallel, Z0 / 2. It passes S21 = 1 / (1 + j w C Z0 / 2) and so adds a group delay
+
+tau(C) = (C Z0 / 2) / (1 + (w C Z0 / 2)^2)
+
+at w = 2 pi 6 GHz. The cells do not follow the supply, so a step that moves the shunt from C0 to C shifts the delay by tau(C) - tau(C0). tau is concave at these values, so the step down shifts the delay further than the step up. A shunt that follows VDD with a sensitivity of 1 can shift the delay by no more than 0.69 ps, near 500 fF, however large it is. The edge files therefore use a sensitivity of 2, and their capacitances were solved from tau for a step down of 1.02 and 0.98 ps.
+
+.. list-table:: Supply ladder, bench against hand
+   :header-rows: 1
+
+   * - File
+     - Figure
+     - Bench
+     - Hand
+   * - supply_tracking.sp, supply_first.sp, supply_last.sp
+     - shift_ps
+     - 0.4560
+     - 0.4543
+   * - supply_tracking.sp, supply_first.sp, supply_last.sp
+     - shift_down_ps
+     - -0.4560
+     - -0.4543
+   * - supply_tracking.sp, supply_first.sp, supply_last.sp
+     - shift_up_ps
+     - 0.4466
+     - 0.4448
+   * - supply_past.sp
+     - shift_ps
+     - 1.0240
+     - 1.0200
+   * - supply_past.sp
+     - shift_up_ps
+     - 0.9698
+     - 0.9657
+   * - supply_inside.sp
+     - shift_ps
+     - 0.9837
+     - 0.9800
+   * - supply_inside.sp
+     - shift_up_ps
+     - 0.9366
+     - 0.9327
+   * - supply_plain.sp
+     - shift_ps, shift_down_ps, shift_up_ps
+     - 0.000000
+     - 0
+
+The bench reads about 0.4 % above the hand value. The ladder's image impedance is 50.07 ohm at 6 GHz and rises with frequency, and the hand formula at a flat 50 ohm leaves this out. Each figure must agree with its hand value within 2 %, and every state's change at each step must agree with its own within 2 % of the largest. In supply_first.sp and supply_last.sp the eight states whose shunt does not follow VDD read a change below 0.001 ps, and the bench names 000 fine low and 111 fine high with the step down as the largest. supply_past.sp reads on the failing side of the 1 ps limit and supply_inside.sp on the passing side. The plain ladder reads 22.0297 ps at the nominal supply, against 22.0296 ps for eight Bloch delays.
+
+The figures come from ``python -m pytest -c tests/python/pytest.ini tests/python/test_supply_bench.py``, which prints each one as it runs. The same file breaks copies of the files that the deck writes on supply_tracking.sp, one kind of damage at a time and at each of the three supplies, and checks that the post-script refuses each one. It also checks the figures on hand-made tables of delays, with equal shifts in every state and with a state's delay missing or not finite.
+
+The supply bench has not run on a transistor-level or extracted line, nor under signoff, because the line is not built and there is no ``signoff/ttd.toml`` yet to name the bench.
+
 Refused data
 ------------
 
@@ -262,3 +388,190 @@ What has not been run
 ---------------------
 
 The benches have not yet run on a transistor-level or extracted line, because the line is not built. The topology study runs them on its candidate netlists at every corner.
+
+The iip3 bench
+--------------
+
+The iip3 bench measures the line's input third-order intercept at 6 GHz from a two-tone transient. It carries the stretch row iip3, an intercept of at least 0 dBm in the worst state. The varactors are least linear near their threshold, where most of their capacitance change happens within about 0.2 V, so the bench sweeps VTUNE through that region as well as taking both ends, and prints the lowest intercept. The deck is ``benches/iip3.sp``, its post-script ``benches/iip3_post.py``, and the measurement code ``python/suwline/intercept.py``.
+
+.. list-table:: Drive of the iip3 bench
+   :header-rows: 1
+
+   * - Port
+     - Drive in the deck
+   * - IN
+     - two sinusoids at 5.95 and 6.05 GHz in series with 50 ohm, each offering the run's level, at 0 V DC
+   * - OUT
+     - 50 ohm to ground, at 0 V DC
+   * - B1, B2, B3
+     - 0 V, code 000, from ``.param bit1=0 bit2=0 bit3=0``
+   * - VTUNE
+     - the run's point of the sweep
+   * - VDD
+     - the corner's supply
+   * - VSS
+     - ground, node 0
+
+A tone that offers P from the 50 ohm source has an open-circuit amplitude of 2 sqrt(2 x 50 ohm x P). The deck writes it as 2 sqrt(0.1 x 10^(L/10)) V for a level of L dBm. The matched port sees half of it, 31.6 mV per tone at -20 dBm.
+
+The bench runs one state, because all sixteen would make the transient far too long. Every state passes six on switches and holds six off series switches and six off arm shunt switches against its path. The states therefore differ in the line loss ahead of each nonlinear device, not in the number of devices. Code 000 puts the least loss ahead of the bits and the fine section, so its varactors and off switches see the largest swing for a given input, and its input-referred intercept is the lowest. You can take another state by setting ``bit1``, ``bit2`` and ``bit3`` in the deck.
+
+Runs
+~~~~
+
+The deck steps VTUNE through 0 V, 0.2 to 0.5 V in 50 mV steps, and VDD. These nine points cover the threshold region of about 0.2 to 0.45 V that the varactor's datasheet shows over the corners and crossings (doc/primitives.rst). At each point it runs three levels per tone. The run at -20 dBm gives the intercept, the run at -10 dBm checks it, and the run at -3 dBm gives the onset slope described below. The 27 runs share one ngspice process with ``alterparam`` and ``reset``. Each writes ``iip3_T_Ldbm.data``, where T is the VTUNE point as the deck names it (``0``, ``0.2`` to ``0.5`` and ``vdd``) and L is the level, for example ``iip3_0.35_-10dbm.data``. A file holds the time, the open-circuit drive, OUT, VTUNE and VDD, one row per point of the grid, about 0.9 MB in all.
+
+.. list-table:: Timing of each run
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - time step
+     - 2 ps, also the largest internal step
+     - 83 points in a period at 6 GHz and 28 at the third harmonic
+   * - settling
+     - 10 ns
+     - several time constants of a switch gate behind its 12 kohm feed, and many times the line's own ringing
+   * - window
+     - 10 to 30 ns, 10000 points
+     - 20 ns is the common period of both tones, whose frequencies are multiples of 50 MHz, so 5.85, 5.95, 6.05 and 6.15 GHz fall on bins 117, 119, 121 and 123
+   * - run
+     - 9.9 to 30.1 ns
+     - ``linearize`` puts the run on the 2 ps grid, but it extrapolates its first point and takes its last from the final step, and either one inside the window lifts the floor beside the tones from about -205 to -157 dBc
+   * - Newton tolerances
+     - ``reltol=1e-6``, ``vntol=1e-9``
+     - the IM3 at -20 dBm is some 50 uV at OUT, and with the defaults a known cubic's IM3 came out 0.05 dB low
+
+The tuning nodes of the fine cells are fed through a resistor against their MIM arrays and settle more slowly than the switch gates. The tones move them only by a second-order amount, and the leakage check below refuses a run that has not settled.
+
+Figures
+~~~~~~~
+
+.. list-table:: Figures of the iip3 bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Specification row
+   * - iip3_dbm
+     - the lowest intercept over the nine VTUNE points, in dBm available per tone
+     - iip3, at least 0 dBm, a stretch row
+   * - iip3_low_dbm
+     - the intercept at VTUNE = 0 V
+     - none
+   * - iip3_high_dbm
+     - the intercept at VTUNE = VDD
+     - none
+   * - iip3_tune_v
+     - the VTUNE of the lowest intercept
+     - none
+   * - slope_db_per_db
+     - the IM3 rise per dB of input from -20 to -10 dBm at that VTUNE, 3 for a clean cubic
+     - none
+   * - onset_slope_db_per_db
+     - the IM3 rise per dB of input from -10 to -3 dBm, at the VTUNE point where it departs furthest from 3
+     - none
+
+The post-script also prints to standard error, for every run, each tone's available input power and the output power at both tones and both products, and for every VTUNE point both intercepts and both slopes.
+
+Taking the intercept
+~~~~~~~~~~~~~~~~~~~~
+
+The post-script takes the FFT of the 10000 points of the window. It uses no window function, because every tone and product lies on an exact bin. Each tone's available input power comes from the drive as V^2 / (8 x 50 ohm), and each output power from OUT as V^2 / (2 x 50 ohm) into the load. The intercept of a product is P_in + (P_fund - P_im3) / 2, which pairs 2f1 - f2 with f1 and 2f2 - f1 with f2. A point's intercept is the lower of the two, that of the stronger product, taken from the -20 dBm run.
+
+The -10 dBm run must give an intercept within 1 dB of it. This holds the IM3 slope between 2.8 and 3.2 and shows that the line is in its cubic region. For this check the fundamental is the one at -20 dBm raised by the 10 dB step, the small-signal line that the intercept extrapolates. The measured fundamental at -10 dBm would not do. A cubic whose intercept is at 0 dBm already moves its fundamental by 2 to 3 dB at -10 dBm, so the plain formula would differ by 1.1 to 1.5 dB on a perfectly cubic line.
+
+Where an off switch conducts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan asks the bench to report the level at which an off switch starts to conduct. The switch's own current needs an inner net of the line, which the stand-ins do not have, so the bench reads the onset at OUT instead. Its third level, -3 dBm per tone, peaks near 0.45 V at the ports. That is the swing at which the design review (finding 7) expects an off switch, with its gate at 0 V, to start to turn on. A clean cubic's IM3 rises 3 dB per dB from -10 to -3 dBm. A switch that starts to conduct adds terms of higher order, and the slope rises above 3. The bench prints that slope as onset_slope_db_per_db. It tells you whether the onset lies below -3 dBm per tone, not the level itself. A level would need a finer ladder of inputs, or the switch current that the line's own netlist can give once it is built. The -3 dBm run never enters the intercept.
+
+Refused runs
+~~~~~~~~~~~~
+
+The post-script computes every figure before it prints any. It names the file and line and prints no figure when a file is missing or empty, when its header names other columns, when it holds fewer or more rows than the deck's grid, when a row has too few columns, when a value is not a number or not finite, when a time lies off the 2 ps grid from 9.9 ns, and when VTUNE or VDD moves within a file or VTUNE is not the point's own. It also checks VDD against ``SIGNOFF_VDD`` where signoff sets it.
+
+It refuses a run in four more cases, because the intercept would then be undecided.
+
+- A tone's available power lies more than 0.05 dB from its level, so the deck's drive is wrong.
+- The stronger IM3 lies more than 150 dB under the fundamental. That is numerical noise. A linear line reads about 210 dB under, and it fails rather than passing with a huge intercept.
+- A bin beside the tones (5.90, 6.00 or 6.10 GHz) lies within 20 dB of the stronger IM3. No mixing product of the tones below the 118th order falls there, so what does is leakage from a run that had not settled or from a window of broken periods.
+- The intercepts at -20 and -10 dBm lie more than 1 dB apart.
+
+Running the bench
+~~~~~~~~~~~~~~~~~
+
+In a signoff configuration the bench is named ``iip3``, on the cell ``ttd``, with the deck ``benches/iip3.sp`` and the post-script ``python3 benches/iip3_post.py``. The post-script reads the run folder from ``SIGNOFF_DIR`` and VDD from ``SIGNOFF_VDD``, and without the latter it takes VDD from the data. The bench's name gives the row's figure ``iip3.iip3_dbm``. Outside signoff, put the header and the line's netlist in front of the deck as for the other benches, run ``ngspice -b`` in a folder of its own, and give the post-script that folder::
+
+    python3 benches/iip3_post.py RUN_FOLDER
+
+A run folder holds about 24 MB of data files.
+
+The cubic stand-ins
+~~~~~~~~~~~~~~~~~~~
+
+``tests/python/test_iip3_bench.py`` runs the deck on stand-ins of ``ttd`` whose transfer from IN to OUT is memoryless. Each has 50 ohm from IN to VSS and drives OUT through 50 ohm with twice a1 v + a3 v^3 of the voltage v at IN, which the matched load halves. ngspice 45 takes x^3 of a negative x as abs(x)^3 in a B source, which has no odd part and so no IM3, so the stand-ins write every power as a product.
+
+.. list-table:: Stand-ins of the iip3 bench
+   :header-rows: 1
+
+   * - File
+     - Transfer
+   * - iip3_cubic.sp
+     - 0.5 v - 2 v^3
+   * - iip3_tuned.sp
+     - v + a3 v^3, with a3 = 2 (1 + 9 exp(-((VTUNE - 0.3 V) / 0.06 V)^2))
+   * - iip3_intercept_past.sp, iip3_intercept_inside.sp
+     - v - 13.5365 v^3 and v - 12.3786 v^3, solved for readings of -0.2 and 0.2 dBm
+   * - iip3_linear.sp
+     - v
+   * - iip3_quintic.sp
+     - v + 1000 v^5
+
+Two tones of amplitude A at IN through a1 v + a3 v^3 give a1 A + 9/4 a3 A^3 at each tone and 3/4 a3 A^3 at each product. The small-signal line a1 A and the IM3 line 3/4 abs(a3) A^3 cross where A^2 = 4/3 abs(a1/a3). The matched IN sees half of the open-circuit amplitude, so a port amplitude A offers (2A)^2 / (8 x 50 ohm), that is 10 A^2 mW, and the lines cross at 10 log10(40/3 abs(a1/a3)) dBm. The bench reads at -20 dBm, where the cubic has already moved the fundamental a little. The tests hold each figure to the crossing of the lines within 0.5 dB, and to the hand reading with the moved fundamental within 0.02 dB.
+
+.. list-table:: Stand-ins, bench against hand, dBm
+   :header-rows: 1
+
+   * - File
+     - Figure
+     - Bench
+     - Hand reading
+     - Lines cross
+   * - iip3_cubic.sp
+     - iip3_dbm, iip3_low_dbm, iip3_high_dbm
+     - 5.1845
+     - 5.1895
+     - 5.2288
+   * - iip3_tuned.sp
+     - iip3_dbm, at iip3_tune_v = 0.3 V
+     - -1.5747
+     - -1.5697
+     - -1.7609
+   * - iip3_tuned.sp
+     - iip3_low_dbm, iip3_high_dbm
+     - 8.2536
+     - 8.2586
+     - 8.2391
+   * - iip3_intercept_past.sp
+     - iip3_dbm
+     - -0.2050
+     - -0.2000
+     - -0.0657
+   * - iip3_intercept_inside.sp
+     - iip3_dbm
+     - 0.1950
+     - 0.2000
+     - 0.3227
+
+The bench reads 0.005 dB under the hand reading. ``linearize`` interpolates between steps that lie 0.56 ps off its grid, which loses 0.005 dB at 6 GHz on the drive as on OUT, so the measured input is that much low. slope_db_per_db and onset_slope_db_per_db read 3.000 on every cubic. iip3_intercept_past.sp reads on the failing side of the 0 dBm row and iip3_intercept_inside.sp on the passing side. iip3_tuned.sp reads its lowest intercept at 0.3 V, inside the sweep and about 9.8 dB under its ends.
+
+The linear stand-in delivers -20.005, -10.005 and -3.005 dBm per tone into the load, its available power at each level within that same 0.005 dB. Its IM3 lies 210 dB under the fundamental, and the post-script refuses it as undecided. The quintic stand-in gives intercepts of 5.07 dBm at -20 dBm and -4.93 dBm at -10 dBm, an IM3 slope of 5.00, and the post-script refuses it as outside its cubic region. The tests also break copies of a good run on iip3_cubic.sp one way at a time, and check that the post-script refuses each with the file's name and no figure. The breaks are a missing, empty or truncated file, a short row, a garbled, NaN or overflowing value, a wrong header, a wrong time step or start, a wrong VTUNE, a file that mixes runs, a wrong drive level, and a step in OUT that leaks into the bins beside the tones. A cubic computed in numpy on the deck's grid reads its hand value within 1e-6 dB.
+
+The figures come from ``python -m pytest -c tests/python/pytest.ini tests/python/test_iip3_bench.py``, which prints each one as it runs. Its 33 tests passed in about 40 s, most of it the 27 transients on each of the six stand-ins.
+
+What the iip3 bench has not run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The iip3 bench has not run on a transistor-level or extracted line, nor under signoff, because the line is not built and there is no ``signoff/ttd.toml`` yet to name the bench. The line's intercept, its onset slope, whether its runs settle within 10 ns, and the time of its 27 runs of about 15,000 steps each at every corner are not known yet. The other fifteen states have not been run either. The choice of code 000 as the worst state rests on the loss argument above, and a first run on the line should confirm it against code 111.

@@ -68,8 +68,8 @@ Cases of the second reading
      - Not built yet (``ttd:spec:hot_resistance``)
    * - 3
      - The intercept is judged only at the two VTUNE ends
-     - The iip3 bench will sweep VTUNE through the varactors' threshold region in steps of about 50 mV at each corner and report the lowest intercept with both end values.
-     - Not built yet (``ttd:spec:iip3``)
+     - ``benches/iip3.sp`` sweeps VTUNE from 0.2 to 0.5 V in 50 mV steps and takes both ends, and ``benches/iip3_post.py`` prints the lowest intercept with both end values (doc/benches.rst). The extracted varactor's threshold region lies between about 0.2 and 0.45 V over the corners and crossings (doc/primitives.rst). ``tests/python/test_iip3_bench.py`` holds the extrapolation to a known cubic within 0.5 dB, and a cubic whose coefficient depends on VTUNE reads its lowest intercept inside the sweep, not at an end.
+     - Bench built and tested on stand-ins; the line's intercept waits for the line (``ttd:spec:iip3``)
 
 The hot-metal gap on the switch
 -------------------------------

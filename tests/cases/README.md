@@ -104,3 +104,33 @@ A series R-C reads Im(Y) / w = C / (1 + (wRC)^2) and a Q of 1 / (wRC), which is 
 ## Varactor and MIM data files
 
 The varactor and MIM tests keep no data files here. They break copies of the files that the decks write on varactor_rising.sp and mim_series.sp, one kind of damage at a time, in a temporary folder.
+
+## Supply ladder
+
+supply_ladder.sp is a subcircuit `ttd` with the delay line's ports, put in front of benches/supply.sp in place of the line. It is eight matched pi cells of 2.75 ps at 50 ohm with one behavioural capacitor from the middle node to VSS, C = shunt_ff (1 + s (V(VDD) / 1.2 V - 1)). The sensitivity s is sensitivity_b3_low or sensitivity_b3_high by B3, times 1 + sensitivity_step for each of B1, B2 and VTUNE that is high. The ladder reads these values from the `.param` line of one other `supply_*.sp` file, which the tests put after it. tests/python/test_supply_bench.py works each figure out by hand from the delay that a shunt C adds to a matched 50 ohm line, (C Z0/2) / (1 + (w C Z0/2)^2) at 6 GHz.
+
+| file | holds |
+|---|---|
+| supply_tracking.sp | 200 fF with a sensitivity of 1 in every state, a shift of 0.454 ps by hand |
+| supply_first.sp | 200 fF that follows VDD only while B3 is low, most in 000 fine low, the deck's first state |
+| supply_last.sp | 200 fF that follows VDD only while B3 is high, most in 111 fine high, the deck's last state |
+| supply_past.sp | 228.1994 fF with a sensitivity of 2, a shift of 1.02 ps by hand |
+| supply_inside.sp | 216.9038 fF with a sensitivity of 2, a shift of 0.98 ps by hand |
+| supply_plain.sp | no shunt, so nothing follows VDD |
+
+A shunt that follows VDD one for one shifts the delay by no more than 0.69 ps, which is why the edge files use a sensitivity of 2. The supply tests keep no data files here. They break copies of the files that the deck writes on supply_tracking.sp, one kind of damage at a time, in a temporary folder.
+
+## Stand-ins for the iip3 bench
+
+Each is a subcircuit `ttd` with the delay line's ports, put in front of benches/iip3.sp in place of the line. IN has 50 ohm to VSS, and OUT is driven through 50 ohm by twice a memoryless a1 v + a3 v^3 of the voltage v at IN, which the matched load halves. B1 to B3 and VDD are left unused. ngspice 45 takes x^3 of a negative x as abs(x)^3 in a B source, so every power is written as a product. tests/python/test_iip3_bench.py works out by hand where the small-signal and IM3 lines cross, at 10 log10(40/3 abs(a1/a3)) dBm available per tone, and what the bench reads at -20 dBm, where the cubic has already moved the fundamental by 9/4 a3 A^3.
+
+| file | holds |
+|---|---|
+| iip3_cubic.sp | 0.5 v - 2 v^3, lines crossing at 5.229 dBm, read as 5.190 dBm |
+| iip3_tuned.sp | v + a3 v^3 with a3 = 2 (1 + 9 exp(-((VTUNE - 0.3 V) / 0.06 V)^2)), read as 8.259 dBm at the VTUNE ends and -1.570 dBm at 0.3 V |
+| iip3_intercept_past.sp | v - 13.5365 v^3, read as -0.200 dBm, just past the iip3 row |
+| iip3_intercept_inside.sp | v - 12.3786 v^3, read as 0.200 dBm, just inside it |
+| iip3_linear.sp | v alone, whose IM3 lies at the numerical floor, so its intercept is undecided |
+| iip3_quintic.sp | v + 1000 v^5, whose IM3 rises 5 dB per dB, so it has no cubic region |
+
+The cubics of the two edge files were solved once from the hand reading at -20 dBm. The iip3 tests keep no data files here. They break copies of the files that the deck writes on iip3_cubic.sp, one kind of damage at a time, in a temporary folder.
