@@ -20,6 +20,26 @@ pub fn build(parameters: &Library, root: &Path) -> Result<(), String> {
     write_views(&cells, root)
 }
 
+/// Build one switch cell `switch_wWIDTH` for each width in um, in fingers of 5 um, and write their views under `root`.
+pub fn build_switches(widths: &[i64], root: &Path) -> Result<(), String> {
+    if widths.is_empty() {
+        return Err("--switches needs at least one width in um".to_string());
+    }
+    let mut cells = Vec::new();
+    for &width in widths {
+        let switch = primitives::switch::Switch {
+            width_nm: width * 1000,
+            fingers: width / 5,
+            ..primitives::switch::Switch::default()
+        };
+        let cell = switch
+            .generate_as(&format!("switch_w{width}"))
+            .map_err(|error| error.to_string())?;
+        cells.push(cell);
+    }
+    write_views(&cells, root)
+}
+
 /// Write every view of every cell under `root`, and the models the cells need, after all cells were built.
 pub fn write_views(cells: &[Cell], root: &Path) -> Result<(), String> {
     let mut files = vec![(

@@ -160,3 +160,26 @@ fn spiral_sizes_are_drawn() {
     }
     assert!(root.join("gds/spiral_270_one_turn.gds").is_file());
 }
+
+#[test]
+fn study_switches_are_written_by_width() {
+    let root = folder("switches");
+    suwline::build_switches(&[25, 100], &root).expect("both widths are drawable");
+    for name in ["switch_w25", "switch_w100"] {
+        let spice =
+            std::fs::read_to_string(root.join("spice").join(format!("{name}.spice"))).unwrap();
+        assert!(
+            spice.contains(&format!(".subckt {name} A B CTRL VSS")),
+            "{spice}"
+        );
+        assert!(root.join("gds").join(format!("{name}.gds")).is_file());
+    }
+}
+
+#[test]
+fn study_switches_refuse_no_width_and_a_bad_one() {
+    let root = folder("switches_refused");
+    assert!(suwline::build_switches(&[], &root).is_err());
+    assert!(suwline::build_switches(&[100, 3], &root).is_err());
+    assert!(!root.join("spice").join("switch_w100.spice").exists());
+}

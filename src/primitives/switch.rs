@@ -120,6 +120,14 @@ impl Switch {
         Ok(cell)
     }
 
+    /// Build the switch under another cell name, for the sizes of the topology study.
+    pub fn generate_as(&self, name: &str) -> Result<Cell, ParameterError> {
+        let mut cell = self.generate()?;
+        cell.name = name.to_string();
+        cell.schematic.name = name.to_string();
+        Ok(cell)
+    }
+
     fn schematic(&self, plan: &Plan) -> Subcircuit {
         let resistance = resistor_ohm(plan.resistor_length, RESISTOR_WIDTH, RPPD_SHEET_OHM);
         let lowest = resistor_ohm(plan.resistor_length, RESISTOR_WIDTH, RPPD_SHEET_BCS_OHM);
@@ -541,6 +549,15 @@ mod tests {
             (power - closed_form).abs() < 0.01 * closed_form,
             "ladder {power} against {closed_form}"
         );
+    }
+
+    #[test]
+    fn study_sizes_take_their_own_name() {
+        let cell = sized(100_000, 20).generate_as("switch_w100").unwrap();
+        assert_eq!(cell.name, "switch_w100");
+        assert_eq!(cell.schematic.name, "switch_w100");
+        assert!(cell.schematic.lines[0].contains("w=100u l=0.13u ng=20"));
+        assert!(sized(100_010, 20).generate_as("switch_w100").is_err());
     }
 
     #[test]
