@@ -3,7 +3,7 @@
 CARGO ?= cargo
 PYTHON ?= python3
 
-.PHONY: all views test rust-test python-test signoff update-views clean
+.PHONY: all views test rust-test python-test signoff update-views study clean
 
 # Build every view of every cell into build/, and extract the cells that hold spirals
 all: views
@@ -31,6 +31,10 @@ update-views: views
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
 	cp build/models/*.spice views/models/
+
+# Run the topology study: every candidate of study/line.toml at every corner, outside CI, in parallel
+study: views
+	PYTHONPATH=python $(PYTHON) -m suwline.topology --workers $(or $(WORKERS),$(shell nproc))
 
 clean:
 	rm -rf build

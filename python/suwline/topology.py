@@ -1,0 +1,764 @@
+"""Topology study of the delay line"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from multiprocessing import Pool
+from pathlib import Path
+
+from suwline.inductance import route_inductance
+
+ROOT = Path(__file__).resolve().parents[2]
+STUDY = ROOT / "build" / "study"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODEL = ROOT / "build" / "models" / "inductor2.spice"
+MU0 = 4e-7 * math.pi
+
+# Kit library sections of each corner's process, resistor and capacitor settings
+MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+DIODE = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}
+PASSIVE = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
+
+# rppd at the typical corner: sheet, head and width bias (resistors_mod.lib, cornerRES.lib)
+RPPD_SHEET_OHM = 260.0
+RPPD_HEAD_OHM_M = 35e-6
+RPPD_BIAS_M = 0.006e-6
+
+# cap_cmim per area and per edge at the typical corner
+MIM_AREA_F_UM2 = 1.5e-15
+MIM_EDGE_F_UM = 40e-18
+
+
+class StudyError(Exception):
+    pass
+
+
+def report(message):
+    print(f"topology: {message}", file=sys.stderr, flush=True)
+
+
+def parameters(path=ROOT / "study" / "line.toml"):
+    return tomllib.loads(Path(path).read_text())
+
+
+def corners():
+    """{name: settings} of the line's corners, from the locked specification."""
+    table = tomllib.loads((ROOT / "signoff" / "ttd.limits.toml").read_text())
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+# Spirals
+
+def model_constants():
+    """The shunt capacitance constants of the spiral model, per area and per edge, as make wrote them."""
+    if not MODEL.is_file():
+        raise StudyError(f"{MODEL}: no such file; run make first")
+    match = re.search(r"\.param shunt = \{\(w\*length\*([0-9.e+-]+) \+ 4\*\(outer \+ d\)\*([0-9.e+-]+)\)/2\}", MODEL.read_text())
+    if not match:
+        raise StudyError(f"{MODEL}: the shunt capacitance line of the model was not found")
+    return float(match[1]), float(match[2])
+
+
+@dataclass(frozen=True)
+class Spiral:
+    """A square spiral of the model: trace width, spacing and inner diameter in m, and turns."""
+
+    width: float
+    spacing: float
+    inner: float
+    turns: int
+
+    @property
+    def outer(self):
+        return self.inner + 2 * self.turns * self.width + 2 * (self.turns - 1) * self.spacing
+
+    @property
+    def inductance(self):
+        fill = (self.outer - self.inner) / (self.outer + self.inner)
+        return 2.34 * MU0 * self.turns**2 * (self.outer + self.inner) / 2 / (1 + 2.75 * fill)
+
+    @property
+    def end_capacitance(self):
+        """The model's capacitance at each end, farad."""
+        area, edge = model_constants()
+        length = 4 * self.turns * (self.outer - self.width) - 4 * self.turns * (self.turns - 1) * (self.width + self.spacing)
+        return (self.width * length * area + 4 * (self.outer + self.inner) * edge) / 2
+
+    def instance(self, name, a, b):
+        return (f"X{name} {a} {b} VSS inductor2 w={self.width * 1e6:.3f}u s={self.spacing * 1e6:.3f}u "
+                f"d={self.inner * 1e6:.3f}u nr_r={self.turns}")
+
+
+def route(line):
+    """The series inductance of the TopMetal2 route allowance, one lead at each end, henry."""
+    lead = line["route_length_um"] / 2
+    return 2 * route_inductance(lead, line["route_width_um"])
+
+
+def spiral_for(inductance, line):
+    """The spiral whose model gives inductance less the route allowance, by its inner diameter."""
+    target = inductance - route(line)
+    width, spacing = line["spiral_width_um"] * 1e-6, line["spiral_spacing_um"] * 1e-6
+    low, high = 2e-6, 400e-6
+    if Spiral(width, spacing, high, line["spiral_turns"]).inductance < target:
+        raise StudyError(f"no spiral of up to 400 um inner diameter reaches {target * 1e12:.1f} pH")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if Spiral(width, spacing, middle, line["spiral_turns"]).inductance < target:
+            low = middle
+        else:
+            high = middle
+    inner = round(high * 1e8) / 1e8
+    return Spiral(width, spacing, inner, line["spiral_turns"])
+
+
+def inductor(net, name, a, b, inductance, line):
+    """A spiral of the given total inductance with its route allowance, from a to b."""
+    spiral = spiral_for(inductance, line)
+    middle = f"{name}_route"
+    net.append(f"L{name} {a} {middle} {route(line):.4e}")
+    net.append(spiral.instance(name, middle, b))
+    return spiral
+
+
+# Kit passives
+
+def rppd(name, a, b, ohm, width_um):
+    """An rppd resistor of ohm at the typical corner, of the given width."""
+    width = width_um * 1e-6
+    squares = (ohm - 2 * RPPD_HEAD_OHM_M / width) / RPPD_SHEET_OHM
+    if squares <= 0:
+        raise StudyError(f"rppd {name} of {ohm} ohm is shorter than its heads at {width_um} um width")
+    length = squares * (width + RPPD_BIAS_M) * 1e6
+    return f"XR{name} {a} {b} VSS rppd w={width_um}u l={length:.3f}u"
+
+
+def mim(name, a, farad):
+    """A square cap_cmim of farad from a to VSS."""
+    # Solve 1.5 fF/um2 x side^2 + 0.16 fF/um x side = C for the side
+    a2, a1 = MIM_AREA_F_UM2, 4 * MIM_EDGE_F_UM
+    side = (-a1 + math.sqrt(a1 * a1 + 4 * a2 * farad)) / (2 * a2)
+    if side < 1.2:
+        raise StudyError(f"MIM {name} of {farad * 1e15:.1f} fF is below the smallest MIM")
+    return f"XC{name} {a} VSS cap_cmim w={side:.3f}u l={side:.3f}u"
+
+
+# Runs
+
+def header(corner):
+    """The kit's model sections and the corner's temperature and supply, in front of a deck."""
+    settings = corners()[corner]
+    process = settings["process"]
+    res, cap = PASSIVE[settings.get("res")], PASSIVE[settings.get("cap")]
+    models = KIT / "models"
+    return [
+        f"* {corner}: {process}, {settings['vdd']} V, {settings['temp']} C, res {res}, cap {cap}",
+        f".lib {models / 'cornerMOSlv.lib'} {MOS[process]}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".lib {models / 'cornerDIO.lib'} {DIODE[process]}",
+        ".option seed=1",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
+        f".include {MODEL}",
+    ]
+
+
+def run_deck(folder, deck_lines, post=None):
+    """Run ngspice on a deck in its own folder with one thread, then a post-script on the folder; its figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = [f"osdi {KIT / 'osdi' / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *osdi]) + "\n")
+    (folder / "run.sp").write_text("\n".join(deck_lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", done.stdout + done.stderr):
+        raise StudyError(f"ngspice failed in {folder} (exit code {done.returncode}); see run.log")
+    if post is None:
+        return {}
+    done = subprocess.run([sys.executable, *post, str(folder)], cwd=ROOT, capture_output=True, text=True)
+    (folder / "post.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise StudyError(f"{post[0]} failed in {folder}: {done.stderr.strip()}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+def bench_body(deck):
+    return (ROOT / "benches" / deck).read_text().splitlines()[1:]
+
+
+def switch_figures(width, corner="tt"):
+    """The extracted switch's figures of the switch bench at a corner: ron_ohm, ca_ff, cb_ff, cab_ff, gate_kohm."""
+    cell = STUDY / "extracted" / f"switch_w{width}.spice"
+    if not cell.is_file():
+        raise StudyError(f"{cell}: no such file; run the study's prepare step")
+    lines = ["switch bench on switch_w{width}".format(width=width), *header(corner), f".include {cell}",
+             ".subckt switch A B CTRL VSS", f"X1 A B CTRL VSS switch_w{width}", ".ends switch", *bench_body("switch.sp")]
+    figures = run_deck(STUDY / "switches" / f"w{width}_{corner}", lines, ["benches/switch_post.py"])
+    return {name: values[0] for name, values in figures.items()}
+
+
+# Candidates
+
+# Faults of the study: a strap across one switch, or the varactor at half its width
+FAULTS = {
+    "short_entry1": "the delay-arm entry switch of bit 1 shorted",
+    "short_entry2": "the delay-arm entry switch of bit 2 shorted",
+    "short_entry3": "the delay-arm entry switch of bit 3 shorted",
+    "short_through2": "the through-arm entry switch of bit 2 shorted",
+    "short_shunt2": "the delay arm's entry shunt switch of bit 2 shorted",
+    "half_varactor": "every varactor at half its width",
+}
+
+# Switches that each short straps, by instance name
+SHORTED = {"short_entry1": "XSd1a", "short_entry2": "XSd2a", "short_entry3": "XSd3a",
+           "short_through2": "XSt2a", "short_shunt2": "XGd2a"}
+
+# Resistance of a strap across a shorted switch, a metal bridge from drain to source
+STRAP_OHM = 0.1
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """Arms "shunted" (with arm shunt switches) or "plain", series switch width in um, junction shunt
+    in ohm at slow_hot (0 for none), and a fault of FAULTS or none."""
+
+    arms: str
+    width: int
+    shunt: int
+    fault: str = ""
+    fine: int = 0
+
+    @property
+    def name(self):
+        fine = f"_f{self.fine}" if self.fine else ""
+        return f"{self.arms}_w{self.width}_r{self.shunt}{fine}" + (f"_{self.fault}" if self.fault else "")
+
+
+def candidates(study=None):
+    study = study or parameters()
+    table = study["candidates"]
+    return [Candidate(arms, width, shunt)
+            for arms in table["arms"] for width in table["widths_um"] for shunt in table["shunts_ohm"]]
+
+
+def design(candidate, study, figures):
+    """The drawn values of a candidate from the switches' tt figures: junction capacitance, inductances, fine node."""
+    line = study["line"]
+    z0 = line["impedance_ohm"]
+    cell_c = line["cell_capacitance_ff"] * 1e-15
+    switch = figures[candidate.width]
+    side = (switch["ca_ff"] + switch["cb_ff"]) / 2 * 1e-15
+    coupling = switch["cab_ff"] * 1e-15
+    shunt_side = 0.0
+    if candidate.arms == "shunted":
+        shunt = figures[line["shunt_switch_um"]]
+        shunt_side = (shunt["ca_ff"] + shunt["cb_ff"]) / 2 * 1e-15
+
+    # Size the junction with the plan's budget, iterating because its lead spiral's end is part of it
+    junction = 3 * side + coupling * (side + cell_c) / (coupling + side + cell_c) + 2 * shunt_side
+    end = 0.0
+    for _ in range(8):
+        total = junction + 2 * end
+        end = spiral_for(z0**2 * total, line).end_capacitance
+    junction_c = junction + 2 * end
+
+    # Size the fine cell from the extracted varactor's ends in series with the MIM, and its spiral's ends
+    varactor_low, varactor_high, mim_c = 33.8e-15, 82.3e-15, 2078e-15
+    series = [count * c * mim_c / (c + mim_c) for c in (varactor_low, varactor_high) for count in [line["varactor_per_node"]]]
+    fine_end = 0.0
+    for _ in range(8):
+        low, high = series[0] + 2 * fine_end, series[1] + 2 * fine_end
+        fine_l = z0**2 * math.sqrt(low * high)
+        fine_end = spiral_for(fine_l, line).end_capacitance
+    return {
+        "junction_f": junction_c,
+        "junction_h": z0**2 * junction_c,
+        "fine_low_f": low,
+        "fine_high_f": high,
+        "fine_h": fine_l,
+        "fine_design_f": math.sqrt(low * high),
+    }
+
+
+def inverter_lines(line):
+    return [
+        ".subckt study_inverter A Y VDD VSS",
+        f"XP Y A VDD VDD sg13_lv_pmos w={line['inverter_pmos_um']}u l=0.13u ng=1",
+        f"XN Y A VSS VSS sg13_lv_nmos w={line['inverter_nmos_um']}u l=0.13u ng=1",
+        ".ends study_inverter",
+    ]
+
+
+def netlist(candidate, study, figures, slow_hot_factor):
+    """The subcircuit ttd of a candidate, with the line's ports, at transistor level."""
+    line = study["line"]
+    z0 = line["impedance_ohm"]
+    values = design(candidate, study, figures)
+    cell_c = line["cell_capacitance_ff"] * 1e-15
+    cell_l = line["cell_inductance_ph"] * 1e-12
+    lj = values["junction_h"]
+    series = f"switch_w{candidate.width}"
+    shunt_switch = f"switch_w{line['shunt_switch_um']}"
+    net = [f"* candidate {candidate.name}: {candidate.arms} arms, W = {candidate.width} um, junction shunt "
+           f"{candidate.shunt or 'none'} ohm at slow_hot",
+           f"* junction {values['junction_f'] * 1e15:.1f} fF and {lj * 1e12:.1f} pH, fine node "
+           f"{values['fine_low_f'] * 1e15:.1f} to {values['fine_high_f'] * 1e15:.1f} fF with {values['fine_h'] * 1e12:.1f} pH",
+           *inverter_lines(line),
+           ".subckt ttd IN OUT B1 B2 B3 VTUNE VDD VSS"]
+
+    def fill(name, node, spirals):
+        """A cap_cmim that brings a cell node to the cell's capacitance beside its spirals' ends."""
+        rest = cell_c - sum(spiral.end_capacitance for spiral in spirals)
+        if rest > 0:
+            net.append(mim(name, node, rest))
+
+    previous = "IN"
+    lead = lj / 2
+    for bit in range(3):
+        a, b = f"J{bit + 1}a", f"J{bit + 1}b"
+        inductor(net, f"lead{bit + 1}", previous, a, lead, line)
+        lead = lj
+
+        # Gate levels: the delay arm's series switches and the through arm's shunts follow the bit
+        on, off = f"ON{bit + 1}", f"OFF{bit + 1}"
+        net.append(f"XI{bit + 1}a B{bit + 1} {off} VDD VSS study_inverter")
+        net.append(f"XI{bit + 1}b {off} {on} VDD VSS study_inverter")
+
+        for arm, level, idle in (("t", off, on), ("d", on, off)):
+            start, end = f"{arm}{bit + 1}s", f"{arm}{bit + 1}e"
+            net.append(f"XS{arm}{bit + 1}a {a} {start} {level} VSS {series}")
+            net.append(f"XS{arm}{bit + 1}b {end} {b} {level} VSS {series}")
+            if candidate.arms == "shunted":
+                net.append(f"XG{arm}{bit + 1}a {start} VSS {idle} VSS {shunt_switch}")
+                net.append(f"XG{arm}{bit + 1}b {end} VSS {idle} VSS {shunt_switch}")
+            if arm == "t":
+                inductor(net, f"t{bit + 1}", start, end, lj, line)
+                continue
+
+            # Delay arm: half sections into its cells at each end
+            cells = line["delay_cells"][bit]
+            end_l = z0**2 * (values["junction_f"] + cell_c) / 2
+            nodes = [start] + [f"d{bit + 1}n{index}" for index in range(1, cells + 1)] + [end]
+            spirals = []
+            for index, (x, y) in enumerate(zip(nodes, nodes[1:])):
+                inductance = end_l if index in (0, cells) else cell_l
+                spirals.append(inductor(net, f"d{bit + 1}l{index}", x, y, inductance, line))
+            for index in range(1, cells + 1):
+                fill(f"d{bit + 1}n{index}", nodes[index], spirals[index - 1:index + 1])
+
+        if candidate.shunt:
+            typical = candidate.shunt / slow_hot_factor
+            net.append(rppd(f"j{bit + 1}a", a, "VSS", typical, 2))
+            net.append(rppd(f"j{bit + 1}b", b, "VSS", typical, 2))
+        previous = b
+
+    # Fine section: a varactor and its MIM on every node, each tuning node fed from VTUNE
+    fine = candidate.fine or line["fine_cells"]
+    first_l = z0**2 * (values["junction_f"] + values["fine_design_f"]) / 2
+    nodes = [previous] + [f"F{index}" for index in range(1, fine + 1)]
+    for index, (x, y) in enumerate(zip(nodes, nodes[1:])):
+        inductor(net, f"f{index}", x, y, first_l if index == 0 else values["fine_h"], line)
+    inductor(net, f"f{fine}", nodes[-1], "OUT", values["fine_h"] / 2, line)
+    for index in range(1, fine + 1):
+        tune = f"T{index}"
+        for copy in range(line["varactor_per_node"]):
+            net.append(f"XV{index}_{copy} F{index} {tune} VSS mos_capacitance_array")
+        net.append(f"XM{index} {tune} VSS mim_capacitor_array")
+        net.append(rppd(f"t{index}", "VTUNE", tune, line["tune_feed_ohm"], 0.5))
+    net.append(".ends ttd")
+
+    # Plant the fault: a strap beside the shorted switch, or the half-width varactor cell
+    if candidate.fault in SHORTED:
+        instance = SHORTED[candidate.fault]
+        found = [line.split() for line in net if line.split()[0] == instance]
+        if not found:
+            raise StudyError(f"{candidate.name}: the candidate has no switch {instance} to short")
+        net.insert(net.index(".ends ttd"), f"Rfault {found[0][1]} {found[0][2]} {STRAP_OHM}")
+    elif candidate.fault == "half_varactor":
+        net = [line.replace(" mos_capacitance_array", " mos_capacitance_array_half") if line.startswith("XV") else line
+               for line in net]
+    elif candidate.fault:
+        raise StudyError(f"unknown fault {candidate.fault}; the faults are {', '.join(FAULTS)}")
+    return net, values
+
+
+# Shunt corners
+
+def shunt_factor(corner="slow_hot", ohm=300.0):
+    """The junction shunt's resistance at a corner over its typical value, from the kit's rppd at both."""
+    values = {}
+    for name in ("tt", corner):
+        lines = [f"rppd at {name}", *header(name), "v1 a 0 dc 1", rppd("x", "a", "0", ohm, 2).replace(" VSS ", " 0 "),
+                 ".control", "op", "print -i(v1)", "quit", ".endc", ".end"]
+        folder = STUDY / "shunt" / name
+        run_deck(folder, lines)
+        match = re.search(r"-i\(v1\) = ([0-9.e+-]+)", (folder / "run.log").read_text())
+        if not match:
+            raise StudyError(f"{folder}/run.log: no current printed for the rppd")
+        values[name] = 1 / float(match[1])
+    return values[corner] / values["tt"]
+
+
+# Candidate runs
+
+BENCH_POSTS = {"sparam": ["benches/sparam_post.py"], "fine": ["benches/fine_post.py"]}
+
+
+def candidate_run(task):
+    """Run one bench of one candidate at one corner in its own folder; (candidate, bench, corner, figures or error)."""
+    candidate, bench, corner, study, figures, factor = task
+    folder = STUDY / "runs" / candidate.name / f"{bench}_{corner}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    cells = STUDY / "extracted"
+    try:
+        net, _ = netlist(candidate, study, figures, factor)
+        varactor = "mos_capacitance_array_half" if candidate.fault == "half_varactor" else "mos_capacitance_array"
+        includes = [f".include {cells / name}.spice" for name in
+                    (f"switch_w{candidate.width}", f"switch_w{study['line']['shunt_switch_um']}", varactor,
+                     "mim_capacitor_array")]
+        lines = [f"{bench} bench on {candidate.name}", *header(corner), *includes, *net, *bench_body(f"{bench}.sp")]
+        result = run_deck(folder, lines, BENCH_POSTS[bench])
+        return candidate, bench, corner, {name: values[0] for name, values in result.items()}, None
+    except StudyError as error:
+        return candidate, bench, corner, None, str(error)
+
+    # Return any other error as a failed run too, because a StopIteration raised in a worker would
+    # otherwise end the parent's loop over the results as if every run had finished.
+    except Exception as error:
+        return candidate, bench, corner, None, f"{type(error).__name__}: {error}"
+
+
+# Command
+
+def prepare(study):
+    """Draw and extract every switch size, extract the varactor and MIM arrays, and measure the switches at tt."""
+    widths = sorted(set(study["candidates"]["widths_um"]) | {study["line"]["shunt_switch_um"]})
+    report(f"drawing the switches of {', '.join(map(str, widths))} um")
+    subprocess.run(["cargo", "run", "--release", "--quiet", "--", "--out", str(STUDY), "--switches", *map(str, widths)],
+                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    report("extracting them with signoff extract")
+    subprocess.run(["signoff", "extract", "study/cells.toml", "--to", str(STUDY / "extracted"), "--out", str(STUDY / "extract")],
+                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    subprocess.run(["signoff", "extract", "signoff/primitives.toml", "mos_capacitance_array", "mim_capacitor_array",
+                    "--to", str(STUDY / "extracted"), "--out", str(STUDY / "extract_arrays")],
+                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    half_varactor(STUDY / "extracted")
+    figures = {}
+    for width in widths:
+        figures[width] = switch_figures(width)
+        report(f"switch_w{width} at tt: " + ", ".join(f"{name} {value:.4g}" for name, value in figures[width].items()))
+    return figures
+
+
+def half_varactor(folder):
+    """Write mos_capacitance_array_half beside the extracted varactor: every device at half its width and diffusion.
+
+    The wiring of the extracted cell stays as drawn, so the fault halves the devices alone.
+    """
+    source = folder / "mos_capacitance_array.spice"
+    if not source.is_file():
+        raise StudyError(f"{source}: no such file; extract the varactor first")
+    scale = {"w": 0.5, "ad": 0.5, "as": 0.5, "pd": 0.5, "ps": 0.5}
+
+    def halved(match):
+        number = float(match[2]) * scale[match[1]]
+        return f"{match[1]}={number:.6g}{match[3]}"
+
+    lines = []
+    for line in source.read_text().splitlines():
+        line = line.replace("mos_capacitance_array", "mos_capacitance_array_half")
+        if " sg13_lv_nmos " in line:
+            line = re.sub(r"\b(w|ad|as|pd|ps)=([0-9.]+)([pu]?)", halved, line)
+        lines.append(line)
+    (folder / "mos_capacitance_array_half.spice").write_text("\n".join(lines) + "\n")
+
+
+def write_schematic(candidate, study, figures, factor):
+    """Write the candidate as one netlist with every cell inlined, for signoff sim; its path."""
+    cells = STUDY / "extracted"
+    varactor = "mos_capacitance_array_half" if candidate.fault == "half_varactor" else "mos_capacitance_array"
+    names = (f"switch_w{candidate.width}", f"switch_w{study['line']['shunt_switch_um']}", varactor, "mim_capacitor_array")
+    net, _ = netlist(candidate, study, figures, factor)
+    parts = [f"* {candidate.name}: written by python -m suwline.topology from study/line.toml"]
+    for name in names:
+        parts.append((cells / f"{name}.spice").read_text())
+    path = STUDY / "netlists" / candidate.name / "ttd.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(parts + net) + "\n")
+    return path
+
+
+def behavioural(candidate, study, figures, factor, folder):
+    """The plan's behavioural line (its studies folder) on a candidate's sizes at tt, as a second simulation.
+
+    The switches are the extracted cells' tt figures, the inductors the candidate's design values with
+    the spiral model's resistance, and the fine nodes the extracted varactor's ends with the MIM in series.
+    """
+    sys.path.insert(0, str(folder))
+    import behavioural_line as line
+
+    switch = figures[candidate.width]
+    side = (switch["ca_ff"] + switch["cb_ff"]) / 2 * 1e-15
+    line.sw_caps = lambda _: (side, switch["cab_ff"] * 1e-15, switch["ron_ohm"])
+    work = STUDY / "behavioural"
+    run = line.run
+    line.run = lambda body, tag, d=str(work): run(body, tag, d)
+    return line.evaluate(behavioural_settings(candidate, study, figures, factor))
+
+
+def behavioural_settings(candidate, study, figures, factor):
+    """The plan's behavioural model's settings for a candidate's sizes at tt."""
+    values = design(candidate, study, figures)
+    cells = study["line"]
+    spiral = spiral_for(cells["cell_inductance_ph"] * 1e-12, cells)
+    settings = dict(W=candidate.width, rk=1.0, rsp=0.92, steps=tuple(cells["steps_ps"]), steps_nom=tuple(cells["steps_ps"]),
+                    nint=tuple(cells["delay_cells"]), tk=1.0, Lf=values["fine_h"], nf=candidate.fine or cells["fine_cells"],
+                    Cf_lo=values["fine_low_f"], Cf_hi=values["fine_high_f"], G=candidate.shunt / factor or None,
+                    Csp=spiral.end_capacitance, Cj_design=values["junction_f"], Cf_design=values["fine_design_f"])
+    if candidate.arms == "shunted":
+        shunt = figures[cells["shunt_switch_um"]]
+        settings["arm_shunt"] = (shunt["ron_ohm"], (shunt["ca_ff"] + shunt["cb_ff"]) / 2 * 1e-15)
+    return settings
+
+
+def split(candidate, study, figures, factor, folder, frequencies=(2e9, 5e9, 12e9)):
+    """The worst reflection at each frequency and the worst delay spread of the behavioural model on a candidate,
+    with the series resistance, the fine swing and the unused arms' coupling taken out in turn."""
+    import itertools
+
+    import numpy as np
+
+    sys.path.insert(0, str(folder))
+    import behavioural_line as line
+
+    switch = figures[candidate.width]
+    side = (switch["ca_ff"] + switch["cb_ff"]) / 2 * 1e-15
+    base = behavioural_settings(candidate, study, figures, factor)
+    work = STUDY / "behavioural"
+    # Take the shunts out with the resistance, because they are there to balance it
+    lossless = dict(base, rk=0.0, rsp=0.0, G=None)
+    variants = {
+        "full": dict(base),
+        "lossless": lossless,
+        "lossless, no fine swing": dict(lossless, Cf_lo=base["Cf_design"], Cf_hi=base["Cf_design"]),
+        "no fine swing": dict(base, Cf_lo=base["Cf_design"], Cf_hi=base["Cf_design"]),
+        "no unused-arm coupling": dict(base, nobridge=True),
+    }
+    found = {}
+    for name, settings in variants.items():
+        ron = 0.0 if settings["rk"] == 0 else switch["ron_ohm"]
+        line.sw_caps = lambda _, ron=ron: (side, switch["cab_ff"] * 1e-15, max(ron, 1e-3))
+        reflections = {frequency: 0.0 for frequency in frequencies}
+        spread = 0.0
+        for code in itertools.product((0, 1), repeat=3):
+            for fine in (settings["Cf_lo"], settings["Cf_hi"]):
+                f, s11, s21, s22, delay = line.run(line.build(code, fine, settings), "split", str(work))
+                for frequency in frequencies:
+                    index = int(np.argmin(np.abs(f - frequency)))
+                    reflections[frequency] = max(reflections[frequency], abs(s11[index]), abs(s22[index]))
+                band = (f >= 2e9) & (f <= 12e9)
+                spread = max(spread, float(delay[band].max() - delay[band].min()))
+        found[name] = {"reflections": reflections, "spread_ps": spread * 1e12}
+    return found
+
+
+# Summary
+
+# Margins a candidate must keep on its rows to pass the study
+MARGINS = {"s11_db": 1.0, "s22_db": 1.0, "variation_pct": 2.0, "margin_ps": 1.0, "range_ps": 0.0, "spread_db": 0.0}
+
+
+def limits():
+    """{figure: (min, max)} of the line's rows that the sparam and fine benches print."""
+    rows = tomllib.loads((ROOT / "signoff" / "ttd.limits.toml").read_text())["spec"]
+    return {row["figure"].split(".")[1]: (row.get("min"), row.get("max"))
+            for row in rows if row["figure"].split(".")[0] in ("sparam", "fine") and "samples" not in row}
+
+
+def read_results(path):
+    """{candidate: {corner: {figure: value}}} from a results table, refusing a failed run."""
+    results = {}
+    with open(path, newline="") as table:
+        for row in csv.DictReader(table):
+            if row["figure"] == "error":
+                raise StudyError(f"{path}: {row['candidate']} {row['bench']} {row['corner']} failed: {row['value']}")
+            results.setdefault(row["candidate"], {}).setdefault(row["corner"], {})[row["figure"]] = float(row["value"])
+    return results
+
+
+def verdict(figures):
+    """The rows a candidate misses at one corner with the study's margins, as 'figure value' strings."""
+    misses = []
+    for name, (low, high) in limits().items():
+        if name not in figures:
+            misses.append(f"{name} not measured")
+            continue
+        margin = MARGINS.get(name, 0.0)
+        if (low is not None and figures[name] < low + margin) or (high is not None and figures[name] > high - margin):
+            misses.append(f"{name} {figures[name]:.4g}")
+    return misses
+
+
+def rows_failed(figures):
+    """The figures of a run that fail their rows, without the study's margins."""
+    failed = []
+    for name, (low, high) in limits().items():
+        value = figures.get(name)
+        if value is None or (low is not None and value < low) or (high is not None and value > high):
+            failed.append(name)
+    return failed
+
+
+def fault_table(results, base):
+    """An RST list-table of every fault of a candidate at every corner, with the rows that catch it."""
+    lines = [f".. list-table:: Faults of {base}", "   :header-rows: 1", "", "   * - Fault", "     - Corner",
+             "     - Range, ps", "     - S11, dB", "     - S22, dB", "     - Variation, %", "     - Fine margin, ps",
+             "     - Figures that fail their rows"]
+    for fault, words in FAULTS.items():
+        runs = results.get(f"{base}_{fault}", {})
+        for corner in ("tt", "slow_hot", "fast_cold"):
+            figures = runs.get(corner)
+            if not figures:
+                continue
+            values = [figures.get(key) for key in ("range_ps", "s11_db", "s22_db", "variation_pct", "margin_ps")]
+            lines += [f"   * - {words}", f"     - {corner}"]
+            lines += [f"     - {value:.1f}" if value is not None else "     - not run" for value in values]
+            failed = rows_failed(figures)
+            lines.append(f"     - {', '.join(failed) if failed else 'none'}")
+    return "\n".join(lines)
+
+
+def table(results, corner, names=None):
+    """An RST list-table of every candidate's figures at one corner, with the rows it misses by the study's margins."""
+    columns = [("range_ps", "Range, ps", "{:.1f}"), ("variation_pct", "Variation, %", "{:.1f}"),
+               ("s11_db", "S11, dB", "{:.1f}"), ("s22_db", "S22, dB", "{:.1f}"), ("spread_db", "Spread, dB", "{:.2f}"),
+               ("fine_range_ps", "Fine range, ps", "{:.2f}"), ("step_ps", "Largest step, ps", "{:.2f}"),
+               ("margin_ps", "Fine margin, ps", "{:.2f}"), ("code_error_ps", "Code error, ps", "{:.1f}"),
+               ("loss_db", "Loss at 10 GHz, dB", "{:.1f}")]
+    lines = [f".. list-table:: Candidates at {corner}", "   :header-rows: 1", "", "   * - Candidate"]
+    lines += [f"     - {title}" for _, title, _ in columns] + ["     - Misses, with the study's margins"]
+    for name in names or sorted(results):
+        figures = results.get(name, {}).get(corner)
+        if not figures:
+            continue
+        lines.append(f"   * - {name}")
+        lines += [f"     - {form.format(figures[key])}" if key in figures else "     - not run" for key, _, form in columns]
+        misses = verdict(figures)
+        lines.append(f"     - {', '.join(misses) if misses else 'none'}")
+    return "\n".join(lines)
+
+
+def worst_table(results, names, title):
+    """An RST list-table of each candidate's worst figure over the corners it ran at, with the corner."""
+    columns = [("range_ps", "Range, ps", min), ("variation_pct", "Variation, %", max), ("s11_db", "S11, dB", max),
+               ("s22_db", "S22, dB", max), ("spread_db", "Spread, dB", max), ("margin_ps", "Fine margin, ps", min)]
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "", "   * - Candidate", "     - Corners"]
+    lines += [f"     - {heading}" for _, heading, _ in columns] + ["     - Misses, with the study's margins"]
+    for name in names:
+        corners_run = results.get(name, {})
+        if not corners_run:
+            continue
+        lines += [f"   * - {name}", f"     - {len(corners_run)}"]
+        misses = []
+        for key, _, pick in columns:
+            values = {corner: figures[key] for corner, figures in corners_run.items() if key in figures}
+            corner = pick(values, key=values.get)
+            lines.append(f"     - {values[corner]:.2f} ({corner})")
+        for corner, figures in corners_run.items():
+            misses += [f"{miss} at {corner}" for miss in verdict(figures)]
+        lines.append(f"     - {', '.join(misses) if misses else 'none'}")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the topology study: every candidate's sparam and fine benches "
+                                                 "at every corner, one ngspice thread per run.")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel runs (default: every core)")
+    parser.add_argument("--only", nargs="*", help="candidate names to run (default: all of study/line.toml)")
+    parser.add_argument("--faults", nargs="*", help="run every fault of the study on these candidates instead")
+    parser.add_argument("--corners", nargs="*", help="corners to run, in this order (default: all of study/line.toml)")
+    parser.add_argument("--fine-cells", type=int, help="fine cells of the chosen candidates, in place of study/line.toml's")
+    parser.add_argument("--results", default=str(STUDY / "results.csv"), help="the table of figures to write")
+    parser.add_argument("--report", action="store_true", help="print the results as tables and run nothing")
+    arguments = parser.parse_args()
+
+    # Print the tables of an earlier run
+    if arguments.report:
+        results = read_results(arguments.results)
+        names = arguments.only or sorted(results)
+        print(worst_table(results, names, "Worst figure over the corners run"))
+        print()
+        for corner in parameters()["candidates"]["corners"]:
+            print(table(results, corner, names))
+            print()
+        return
+
+    study = parameters()
+    figures = prepare(study)
+    factor = shunt_factor("slow_hot")
+    report(f"rppd at slow_hot is {factor:.4f} times its typical value")
+
+    # List the runs
+    chosen = [candidate for candidate in candidates(study) if not arguments.only or candidate.name in arguments.only]
+    if arguments.fine_cells:
+        chosen = [Candidate(candidate.arms, candidate.width, candidate.shunt, fine=arguments.fine_cells)
+                  for candidate in chosen]
+    if arguments.faults:
+        chosen = [Candidate(candidate.arms, candidate.width, candidate.shunt, fault, arguments.fine_cells or 0)
+                  for candidate in candidates(study) if candidate.name in arguments.faults for fault in FAULTS
+                  if not (fault == "short_shunt2" and candidate.arms == "plain")]
+    corner_list = arguments.corners or study["candidates"]["corners"]
+    tasks = [(candidate, bench, corner, study, figures, factor)
+             for corner in corner_list for candidate in chosen for bench in ("fine", "sparam")]
+
+    # Keep the runs that an earlier pass finished
+    results = Path(arguments.results)
+    done_before = set()
+    if results.is_file():
+        with open(results, newline="") as previous:
+            done_before = {(row["candidate"], row["bench"], row["corner"]) for row in csv.DictReader(previous)
+                           if row["figure"] != "error"}
+    tasks = [task for task in tasks if (task[0].name, task[1], task[2]) not in done_before]
+    report(f"{len(tasks)} runs of {len(chosen)} candidates on {arguments.workers} workers, "
+           f"{len(done_before)} finished before")
+
+    # Run them, adding each result to the table as it comes
+    failed = 0
+    fresh = not results.is_file()
+    with open(results, "a", newline="") as output, Pool(arguments.workers) as pool:
+        writer = csv.writer(output)
+        if fresh:
+            writer.writerow(["candidate", "bench", "corner", "figure", "value"])
+        for done, (candidate, bench, corner, result, error) in enumerate(pool.imap_unordered(candidate_run, tasks), 1):
+            if error:
+                failed += 1
+                report(f"[{done}/{len(tasks)}] {candidate.name} {bench} {corner}: FAILED {error}")
+                writer.writerow([candidate.name, bench, corner, "error", error])
+            else:
+                report(f"[{done}/{len(tasks)}] {candidate.name} {bench} {corner}: " +
+                       ", ".join(f"{name} {value:.4g}" for name, value in result.items()))
+                for name, value in result.items():
+                    writer.writerow([candidate.name, bench, corner, name, f"{value:.6g}"])
+            output.flush()
+    if failed:
+        report(f"{failed} of {len(tasks)} runs failed")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
+
