@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table answers the findings of the plan's design review and the cases of its second reading. Each row names the test or run that answers it and its state. A row stays "not built yet" until the part that answers it exists, and the pending list in ``signoff/pending`` carries the same part.
+This table answers the findings of the plan's design review, those of its second round and the cases of its second reading. Each row names the test or run that answers it and its state. A row stays "not built yet" until the part that answers it exists, and the pending list in ``signoff/pending`` carries the same part.
 
 Findings of the design review
 -----------------------------
@@ -16,20 +16,20 @@ Findings of the design review
      - State
    * - 1
      - Junction capacitance left out of the line
-     - The topology study at transistor level, with each junction's capacitance taken from the switch model at each corner. The switch bench of this release measures each side's capacitance and the coupling from A to B on the extracted switch (doc/primitives.rst), which the study takes as its input.
-     - Not built yet (``ttd:*``)
+     - The topology study (doc/topology.rst) extracts every switch width with ``signoff extract`` and takes each junction's capacitance from the extracted cells: 174 fF per junction node for the chosen candidate at W = 100 um with arm shunt switches, against the plan's estimate of about 120 fF, because each junction also carries two spiral ends of 17.5 fF. Each junction is a constant-k section of 435 pH, and the six of them carry 2.97 ps of the worst state's 5.28 ps of spread at tt.
+     - Answered by the study at transistor level; the line's layout is not drawn yet
    * - 2
      - Match budget counted the series resistance alone
-     - The sparam bench prints the worst S11 and S22 from 2 to 12 GHz over all sixteen states (doc/benches.rst), so every corner that signoff runs judges the whole match. ``test_limit_edges`` in ``tests/python/test_line_benches.py`` holds it to the series resistor's R/(100 + R) on the test line: 47.84 ohm at IN reads -9.74 dB and fails the row, 44.72 ohm reads -10.13 dB and passes, and 47.84 ohm at OUT fails S22. ``test_sparam_bench_against_hand`` holds the plan's fine section of 44 to 56 ohm to its closed-form reflection, -18.33 dB against -18.36 dB. The budget's split at 2, 5 and 12 GHz and the line's own figures come from the topology study.
-     - Measurement answered; the circuit side is open until the topology study (``ttd:*``)
+     - The sparam bench prints the worst S11 and S22 from 2 to 12 GHz over all sixteen states. ``test_limit_edges`` in ``tests/python/test_line_benches.py`` holds it to a series resistor's R/(100 + R) on the test line. The topology study gives the chosen candidate's worst reflection at 2, 5 and 12 GHz at every corner (0.127 to 0.195, all under 0.316), and splits it at tt into junctions, resistance with its shunts, and the fine section's swing with the behavioural model on the same sizes. Its worst S11 and S22 are -20.1 and -14.2 dB, at fast_cold.
+     - Answered by the study; the extracted line is not built yet (``ttd:*``)
    * - 3
      - The planted switch short did not fail the range row
-     - The fault entries against the extracted line, and the study's range of each short at every corner.
-     - Not built yet (``ttd:*``)
+     - The topology study shorted in turn the delay-arm entry switch of each bit, bit 2's through-arm entry switch and an arm shunt switch of the chosen candidate, and of the best plain-arm candidate, at every corner (doc/topology.rst, Faults). With arm shunt switches no single short fails the range row (60.4 to 84.0 ps), and every short fails the S21 spread row at every corner. On plain arms the bit 2 and bit 3 entry shorts fail the range row at every corner (45.9 to 54.4 ps) and the bit 1 short fails S11 (-1.9 dB). The fault entries against the extracted line come with the line.
+     - Answered by the study; the line's faults are not built yet (``ttd:*``)
    * - 4
      - Fine range had almost no margin over the largest step
-     - The fine bench prints margin_ps, the least fine range over the eight codes less the largest measured step between adjacent coarse stages at the same fine end, and signoff judges it at every corner and in 40 mismatch samples (rows fine_cover and fine_cover_mc). ``test_largest_step_by_hand``, ``test_largest_step_first_and_last`` and ``test_largest_step_per_fine_end`` hold the step search to hand-made tables of stage delays given in both orders. On the test line, a bit 3 that makes the largest step 0.2 ps longer than the fine range by hand reads -0.23 ps and fails, and one 0.2 ps shorter reads 0.17 ps and passes (``test_limit_edges``).
-     - Measurement answered; the circuit side is open until the topology study (``ttd:*``)
+     - The fine bench prints margin_ps, the least fine range less the largest measured step, and its step search is held to hand-made tables in ``tests/python/test_line_benches.py``. In the topology study, twelve fine cells left 0.48 ps at slow_hot for the best candidate, so the chosen line has fourteen: 4.00, 2.71 and 4.15 ps at tt, slow_hot and fast_cold. ``signoff sim study/topology.toml fine --corner tt --schematic --samples 40 -D candidate=shunted_w100_r300_f14`` gave 3.97 to 4.03 ps over 40 mismatch samples (sigma 0.016 ps).
+     - Answered by the study; the extracted line is not built yet (``ttd:*``)
    * - 5
      - Own extraction gave routes no inductance
      - ``test_route_of_100_um_on_topmetal2`` in ``tests/python/test_inductance.py`` holds the partial-inductance code's 100 um TopMetal2 route of 8 um width to the closed-form bar within 10 %: 68.46 pH against 68.50 pH. ``route_inductance`` in ``python/suwline/inductance.py`` gives routes their inductance. The line's extraction, which must add it to every route longer than 20 um, is not built yet.
@@ -40,12 +40,44 @@ Findings of the design review
      - Answered for the spiral; the switch's and the line's wiring are open (see below and ``ttd:spec:hot_resistance``)
    * - 7
      - Off switches turn on at moderate swing
-     - The IIP3 bench's extrapolation tested on a known cubic, and its report of the level at which an off switch conducts.
-     - Not built yet (``ttd:*``)
+     - ``benches/iip3.sp`` runs at -20 and -10 dBm per tone and adds a -3 dBm run, whose IM3 slope it prints as onset_slope_db_per_db, and ``tests/python/test_iip3_bench.py`` holds the extrapolation to a known cubic within 0.5 dB. The bench has not run on the line: one 30 ns two-tone transient of the chosen candidate ran over 4 CPU minutes without finishing, and the bench takes 27 of them, so the run was stopped.
+     - Bench built and tested on stand-ins; the line's intercept and onset are open (``ttd:spec:iip3``)
    * - 8
      - CI over 60 minutes with layout faults
      - ``.ci/run`` prints the time of each step. The primitives' times are in doc/primitives.rst; the line's extraction is not built yet, so the plan's CI table keeps its estimates for the line.
      - Answered for the primitives, not built yet for the line
+
+Findings of the second round
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 45 25
+
+   * - No.
+     - Finding
+     - Test or run that answers it
+     - State
+   * - R1
+     - The variation budget left out the path through the off switches
+     - The topology study runs every width and shunt with and without arm shunt switches (doc/topology.rst). At W = 100 um with 300 ohm shunts the two arm types read 7.9 and 7.8 % at tt, so the arm shunt switches buy no variation there. At W = 150 um they bring the variation from 17.5 to 18.3 % down to 12.2 to 13.1 %. For the chosen candidate, the behavioural model puts the path into the unused arms at 0.14 ps of the worst state's spread at tt.
+     - Answered by the study
+   * - R2
+     - The model re-sized its inductors per corner and per fine state
+     - Every inductor of a study candidate is an instance of the spiral model, sized once from the tt design and held at every corner and fine state, with its route allowance (``spiral_for`` in python/suwline/topology.py).
+     - Answered by the study
+   * - R3
+     - The junction shunts move the wrong way at both corners
+     - The shunts are the kit's rppd in every run, sized at slow_hot, where the kit's rppd reads 1.097 times its typical value (0.912 at fast_cold, from ``shunt_factor``). The chosen candidate's worst S11 is -21.4, -21.3 and -20.1 dB at tt, slow_hot and fast_cold.
+     - Answered by the study
+   * - R4
+     - The supply budget understated the on-resistance shift
+     - ``benches/supply.sp`` steps VDD 10 % down and up in all sixteen states. ``signoff sim study/topology.toml supply --schematic -D candidate=shunted_w100_r300_f14`` gave 0.16, 0.40 and 0.10 ps at tt, slow_hot and fast_cold, against at most 1 ps. The largest lie in 001 fine low at tt, 101 fine low at slow_hot and 101 fine high at fast_cold, each with the supply 10 % down, as the plan's 0.26 ps in 101 at fine low led it to expect.
+     - Answered by the study; the extracted line is not built yet
+   * - R5
+     - The fault list gave the wrong outcomes for the revised design
+     - The study's fault table (doc/topology.rst) confirms the revised list for arm shunt switches: no short fails the range row. It also shows that the S21 spread row catches every short at every corner, and that the variation row misses the bit 2 short at slow_hot (10.9 %), where the plan's model expected it to fail everywhere. The halved varactor fails the fine cover row at every corner (-0.72 to -1.57 ps).
+     - Answered by the study; the [[fault]] entries against the extracted line wait for the line
 
 Cases of the second reading
 ---------------------------
@@ -68,7 +100,7 @@ Cases of the second reading
      - Not built yet (``ttd:spec:hot_resistance``)
    * - 3
      - The intercept is judged only at the two VTUNE ends
-     - ``benches/iip3.sp`` sweeps VTUNE from 0.2 to 0.5 V in 50 mV steps and takes both ends, and ``benches/iip3_post.py`` prints the lowest intercept with both end values (doc/benches.rst). The extracted varactor's threshold region lies between about 0.2 and 0.45 V over the corners and crossings (doc/primitives.rst). ``tests/python/test_iip3_bench.py`` holds the extrapolation to a known cubic within 0.5 dB, and a cubic whose coefficient depends on VTUNE reads its lowest intercept inside the sweep, not at an end.
+     - ``benches/iip3.sp`` sweeps VTUNE from 0.2 to 0.5 V in 50 mV steps and takes both ends, and ``benches/iip3_post.py`` prints the lowest intercept with both end values (doc/benches.rst). The extracted varactor's threshold region lies between about 0.2 and 0.45 V over the corners and crossings (doc/primitives.rst). ``tests/python/test_iip3_bench.py`` holds the extrapolation to a known cubic within 0.5 dB, and a cubic whose coefficient depends on VTUNE reads its lowest intercept inside the sweep, not at an end. The topology study did not run it on the chosen candidate, because one of its 27 transients ran for more than 4 CPU minutes without finishing (doc/topology.rst).
      - Bench built and tested on stand-ins; the line's intercept waits for the line (``ttd:spec:iip3``)
 
 The hot-metal gap on the switch

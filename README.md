@@ -50,6 +50,12 @@ Sign the library off on what you have just built:
 
 The run ends with SIGNOFF OPEN while `signoff/pending` lists parts that are not built yet. `.ci/run` installs what CI needs, builds, tests, signs off and prints the pending list with the time of each step.
 
+Run the topology study of the delay line, outside CI, on every core:
+
+    make study
+
+It draws and extracts every switch size of `study/line.toml`, runs the line's benches on every candidate at every corner, and writes the figures to `build/study/results.csv`. doc/topology.rst gives the results and the chosen sizes.
+
 ## Views
 
 `make` writes the GDS, LEF and SPICE views of every cell and the spiral model. The SPICE, LEF and model views are committed in views/, and sign-off holds them equal to the built ones. After a change to a generator, run `make update-views` and commit the result.
@@ -64,4 +70,5 @@ The run ends with SIGNOFF OPEN while `signoff/pending` lists parts that are not 
 | signoff/ | the sign-off configuration, the copied specification lock and the pending list |
 | tests/ | Rust integration tests, Python tests in tests/python, own inputs in tests/cases |
 | views/ | committed SPICE, LEF and model views |
-| doc/ | primitive figures, design equations, line benches and the design review table |
+| study/ | the topology study's parameter set, with the chosen candidate, and its extraction and simulation configurations |
+| doc/ | primitive figures, design equations, line benches, the topology study and the design review table |
