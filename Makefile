@@ -32,9 +32,19 @@ update-views: views
 	cp build/lef/*.lef views/lef/
 	cp build/models/*.spice views/models/
 
-# Run the topology study: every candidate of study/line.toml at every corner, outside CI, in parallel
+# Run the topology study outside CI, in parallel: every candidate of study/line.toml at every corner,
+# three candidates with fourteen fine cells, the faults of the chosen and the best plain-arm candidate,
+# the chosen one's intercept, and its mismatch and supply runs under signoff
+STUDY_RUN = PYTHONPATH=python $(PYTHON) -m suwline.topology --workers $(or $(WORKERS),$(shell nproc))
+CHOSEN = shunted_w100_r300_f14
+
 study: views
-	PYTHONPATH=python $(PYTHON) -m suwline.topology --workers $(or $(WORKERS),$(shell nproc))
+	$(STUDY_RUN)
+	$(STUDY_RUN) --fine-cells 14 --only shunted_w100_r300 plain_w100_r300 shunted_w75_r300
+	$(STUDY_RUN) --fine-cells 14 --faults shunted_w100_r300 plain_w100_r300
+	$(STUDY_RUN) --intercept tt
+	signoff sim study/topology.toml fine --corner tt --schematic --samples 40 -D candidate=$(CHOSEN)
+	signoff sim study/topology.toml supply --schematic -D candidate=$(CHOSEN)
 
 clean:
 	rm -rf build

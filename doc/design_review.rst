@@ -40,8 +40,8 @@ Findings of the design review
      - Answered for the spiral; the switch's and the line's wiring are open (see below and ``ttd:spec:hot_resistance``)
    * - 7
      - Off switches turn on at moderate swing
-     - ``benches/iip3.sp`` runs at -20 and -10 dBm per tone and adds a -3 dBm run, whose IM3 slope it prints as onset_slope_db_per_db, and ``tests/python/test_iip3_bench.py`` holds the extrapolation to a known cubic within 0.5 dB. The bench has not run on the line: one 30 ns two-tone transient of the chosen candidate ran over 4 CPU minutes without finishing, and the bench takes 27 of them, so the run was stopped.
-     - Bench built and tested on stand-ins; the line's intercept and onset are open (``ttd:spec:iip3``)
+     - ``benches/iip3.sp`` runs at -20 and -10 dBm per tone and adds a -3 dBm run, whose IM3 slope it prints as onset_slope_db_per_db, and ``tests/python/test_iip3_bench.py`` holds the extrapolation to a known cubic within 0.5 dB. On the topology study's chosen candidate at tt, code 000, the IM3 slope from -10 to -3 dBm stays between 2.1 and 3.3 at every VTUNE point, so no off switch starts to conduct at two tones of -3 dBm there (doc/topology.rst).
+     - Answered at tt in one state by the study; the other corners and the extracted line are open (``ttd:spec:iip3``)
    * - 8
      - CI over 60 minutes with layout faults
      - ``.ci/run`` prints the time of each step. The primitives' times are in doc/primitives.rst; the line's extraction is not built yet, so the plan's CI table keeps its estimates for the line.
@@ -60,7 +60,7 @@ Findings of the second round
      - State
    * - R1
      - The variation budget left out the path through the off switches
-     - The topology study runs every width and shunt with and without arm shunt switches (doc/topology.rst). At W = 100 um with 300 ohm shunts the two arm types read 7.9 and 7.8 % at tt, so the arm shunt switches buy no variation there. At W = 150 um they bring the variation from 17.5 to 18.3 % down to 12.2 to 13.1 %. For the chosen candidate, the behavioural model puts the path into the unused arms at 0.14 ps of the worst state's spread at tt.
+     - The topology study runs every width and shunt with and without arm shunt switches at every corner (doc/topology.rst). With junction shunts, the worst corner reads 9.2 to 11.7 % on plain arms and 8.6 to 12.0 % on shunted arms at W = 100 um, so the arm shunt switches buy no variation there. At W = 125 um they bring it from 13.3 to 14.9 % down to 9.9 to 12.4 %, and at W = 150 um from 20.5 to 21.6 % down to 13.4 to 14.4 %. For the chosen candidate, the behavioural model puts the path into the unused arms at 0.14 ps of the worst state's spread at tt.
      - Answered by the study
    * - R2
      - The model re-sized its inductors per corner and per fine state
@@ -100,7 +100,7 @@ Cases of the second reading
      - Not built yet (``ttd:spec:hot_resistance``)
    * - 3
      - The intercept is judged only at the two VTUNE ends
-     - ``benches/iip3.sp`` sweeps VTUNE from 0.2 to 0.5 V in 50 mV steps and takes both ends, and ``benches/iip3_post.py`` prints the lowest intercept with both end values (doc/benches.rst). The extracted varactor's threshold region lies between about 0.2 and 0.45 V over the corners and crossings (doc/primitives.rst). ``tests/python/test_iip3_bench.py`` holds the extrapolation to a known cubic within 0.5 dB, and a cubic whose coefficient depends on VTUNE reads its lowest intercept inside the sweep, not at an end. The topology study did not run it on the chosen candidate, because one of its 27 transients ran for more than 4 CPU minutes without finishing (doc/topology.rst).
+     - ``benches/iip3.sp`` sweeps VTUNE from 0.2 to 0.5 V in 50 mV steps and takes both ends, and ``benches/iip3_post.py`` prints the lowest intercept with both end values (doc/benches.rst). The extracted varactor's threshold region lies between about 0.2 and 0.45 V over the corners and crossings (doc/primitives.rst). ``tests/python/test_iip3_bench.py`` holds the extrapolation to a known cubic within 0.5 dB, and a cubic whose coefficient depends on VTUNE reads its lowest intercept inside the sweep, not at an end. On the topology study's chosen candidate at tt, code 000, the intercept read at -20 dBm is lowest at 0.25 V, 12.9 dBm, against 26.8 and 25.8 dBm at the two ends, but the post-script calls it undecided because the line is not a clean cubic there (doc/topology.rst).
      - Bench built and tested on stand-ins; the line's intercept waits for the line (``ttd:spec:iip3``)
 
 The hot-metal gap on the switch

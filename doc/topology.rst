@@ -33,7 +33,7 @@ A run that an earlier pass finished is not run again. The study does not run in 
 The candidates
 --------------
 
-Every candidate comes from one parameter set, ``study/line.toml``. The code that turns it into netlists is ``python/suwline/topology.py``, and the later layout reads the same numbers. A candidate is named by its arms, its series switch width and its junction shunt, for example ``shunted_w100_r300_f14``.
+Every candidate comes from one parameter set, ``study/line.toml``. The code that turns it into netlists is ``python/suwline/topology.py``, and the line's layout is to read the same numbers from it. A candidate is named by its arms, its series switch width and its junction shunt, for example ``shunted_w100_r300_f14``.
 
 .. list-table:: The parts of every candidate
    :header-rows: 1
@@ -51,7 +51,7 @@ Every candidate comes from one parameter set, ``study/line.toml``. The code that
    * - Inductors
      - the spiral model (``inductor2``) of two turns of 8 um TopMetal2, sized by its inner diameter to the section's value less the route, with its capacitance
    * - Routes
-     - 15.3 pH in series with every spiral, two 20 um TopMetal2 leads from the partial-inductance code
+     - an ideal 15.3 pH in series with every spiral, the inductance of two 20 um TopMetal2 leads from the partial-inductance code
    * - Delay-arm cells
      - 270 pH with 108 fF per node, made up of the two spiral ends and a cap_cmim
    * - Junction sections
@@ -99,14 +99,14 @@ The study's own ngspice header was checked against signoff twice. The W = 150 um
 
 At W = 100 um the junction budget comes to 174 fF with arm shunt switches and 151 fF without, a local delay of 8.7 and 7.6 ps. The plan estimated about 6 ps, before the two spiral ends at each junction (about 17.5 fF each for the 435 pH junction spiral) were counted. The fine nodes swing from 52.1 to 98.0 fF with 178.5 pH. That is the extracted varactor's 33.8 to 82.3 fF through the 2 pF MIM, plus two spiral ends of 9.4 fF.
 
-The candidates cover shunted and plain arms, series widths of 75, 100, 150 and 200 um, and junction shunts of none, 300, 500 and 800 ohm, 32 in all. Widths of 125 um and shunts of 250 and 400 ohm, which the issue names, were left out to keep the runs within the time at hand. A candidate passes when it meets every row at every corner with a margin of 1 dB on S11 and S22, 2 % on variation and 1 ps on fine cover.
+The candidates cover shunted and plain arms, series widths of 75, 100, 125, 150 and 200 um, and junction shunts of none, 250, 300, 400, 500 and 800 ohm, 60 in all. A candidate passes when it meets every row at every corner with a margin of 1 dB on S11 and S22, 2 % on variation and 1 ps on fine cover.
 
 Results
 -------
 
-Every candidate ran at tt. Those that missed a row at tt with the study's margins were not run at the other corners, because that miss already rules them out. The nine that passed at tt ran at slow_hot and fast_cold too, and shunted_w75_r0 did in a first pass. The tables are ``worst_table`` of python/suwline/topology.py over ``build/study/results.csv``, which ``python -m suwline.topology --report`` prints with one table per corner after it.
+Every candidate ran at all three corners. The tables are ``worst_table`` of python/suwline/topology.py over ``build/study/results.csv``, which ``python -m suwline.topology --report`` prints with one table per corner after it.
 
-.. list-table:: Candidates with twelve fine cells, worst figure over the corners run
+.. list-table:: Candidates with twelve fine cells, worst figure over the three corners
    :header-rows: 1
 
    * - Candidate
@@ -127,6 +127,15 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - 2.48 (slow_hot)
      - -3.65 (slow_hot)
      - margin_ps -1.826 at tt, variation_pct 18.52 at tt, s11_db -8.213 at tt, s22_db -7.966 at tt, margin_ps -3.649 at slow_hot, variation_pct 23.18 at slow_hot, s11_db -6.838 at slow_hot, s22_db -7.02 at slow_hot, margin_ps -0.3416 at fast_cold, variation_pct 15.51 at fast_cold, s11_db -9.1 at fast_cold, s22_db -8.493 at fast_cold
+   * - shunted_w75_r250
+     - 3
+     - 62.83 (fast_cold)
+     - 9.29 (slow_hot)
+     - -20.55 (slow_hot)
+     - -14.34 (slow_hot)
+     - 2.36 (slow_hot)
+     - 0.09 (slow_hot)
+     - margin_ps 0.09494 at slow_hot
    * - shunted_w75_r300
      - 3
      - 62.88 (fast_cold)
@@ -136,6 +145,15 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - 2.40 (slow_hot)
      - -0.36 (slow_hot)
      - margin_ps -0.3641 at slow_hot
+   * - shunted_w75_r400
+     - 3
+     - 62.79 (fast_cold)
+     - 12.15 (slow_hot)
+     - -14.44 (slow_hot)
+     - -11.64 (slow_hot)
+     - 2.43 (slow_hot)
+     - -1.02 (slow_hot)
+     - margin_ps -1.016 at slow_hot
    * - shunted_w75_r500
      - 3
      - 62.64 (fast_cold)
@@ -146,23 +164,32 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - -1.45 (slow_hot)
      - margin_ps -1.453 at slow_hot, variation_pct 13.44 at slow_hot, s22_db -10.72 at slow_hot
    * - shunted_w75_r800
-     - 1
-     - 63.60 (tt)
-     - 11.25 (tt)
-     - -13.37 (tt)
-     - -11.17 (tt)
-     - 1.83 (tt)
-     - 0.38 (tt)
-     - margin_ps 0.3785 at tt
+     - 3
+     - 62.24 (fast_cold)
+     - 16.60 (slow_hot)
+     - -10.48 (slow_hot)
+     - -9.35 (slow_hot)
+     - 2.47 (slow_hot)
+     - -2.18 (slow_hot)
+     - margin_ps 0.3785 at tt, margin_ps -2.181 at slow_hot, variation_pct 16.6 at slow_hot, s11_db -10.48 at slow_hot, s22_db -9.347 at slow_hot
    * - shunted_w100_r0
-     - 1
-     - 64.60 (tt)
-     - 14.76 (tt)
-     - -9.54 (tt)
-     - -9.16 (tt)
-     - 1.75 (tt)
-     - -1.62 (tt)
-     - margin_ps -1.618 at tt, variation_pct 14.76 at tt, s11_db -9.541 at tt, s22_db -9.161 at tt
+     - 3
+     - 62.47 (fast_cold)
+     - 17.37 (slow_hot)
+     - -8.13 (slow_hot)
+     - -8.22 (slow_hot)
+     - 2.25 (slow_hot)
+     - -2.43 (slow_hot)
+     - margin_ps -1.618 at tt, variation_pct 14.76 at tt, s11_db -9.541 at tt, s22_db -9.161 at tt, margin_ps -2.427 at slow_hot, variation_pct 17.37 at slow_hot, s11_db -8.135 at slow_hot, s22_db -8.218 at slow_hot, margin_ps -0.536 at fast_cold, s11_db -10.46 at fast_cold, s22_db -9.664 at fast_cold
+   * - shunted_w100_r250
+     - 3
+     - 62.40 (fast_cold)
+     - 10.84 (fast_cold)
+     - -17.57 (fast_cold)
+     - -13.49 (fast_cold)
+     - 2.26 (slow_hot)
+     - 0.65 (fast_cold)
+     - margin_ps 0.8084 at slow_hot, margin_ps 0.6526 at fast_cold
    * - shunted_w100_r300
      - 3
      - 62.59 (fast_cold)
@@ -172,6 +199,15 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - 2.28 (slow_hot)
      - 0.48 (slow_hot)
      - margin_ps 0.4787 at slow_hot
+   * - shunted_w100_r400
+     - 3
+     - 62.71 (fast_cold)
+     - 8.56 (slow_hot)
+     - -17.09 (slow_hot)
+     - -13.32 (slow_hot)
+     - 2.29 (slow_hot)
+     - 0.01 (slow_hot)
+     - margin_ps 0.01176 at slow_hot
    * - shunted_w100_r500
      - 3
      - 62.73 (fast_cold)
@@ -182,23 +218,86 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - -0.38 (slow_hot)
      - margin_ps -0.38 at slow_hot
    * - shunted_w100_r800
-     - 1
-     - 64.47 (tt)
-     - 8.58 (tt)
-     - -15.58 (tt)
-     - -12.75 (tt)
-     - 1.78 (tt)
-     - 0.71 (tt)
-     - margin_ps 0.7123 at tt
+     - 3
+     - 62.68 (fast_cold)
+     - 11.96 (slow_hot)
+     - -12.31 (slow_hot)
+     - -10.74 (slow_hot)
+     - 2.28 (slow_hot)
+     - -1.04 (slow_hot)
+     - margin_ps 0.7123 at tt, margin_ps -1.039 at slow_hot, s22_db -10.74 at slow_hot
+   * - shunted_w125_r0
+     - 3
+     - 63.41 (fast_cold)
+     - 14.44 (slow_hot)
+     - -9.29 (slow_hot)
+     - -9.29 (slow_hot)
+     - 2.19 (slow_hot)
+     - -3.77 (slow_hot)
+     - margin_ps -1.727 at tt, s11_db -10.67 at tt, s22_db -10.17 at tt, margin_ps -3.766 at slow_hot, variation_pct 14.44 at slow_hot, s11_db -9.286 at slow_hot, s22_db -9.289 at slow_hot, margin_ps -0.1518 at fast_cold, s22_db -10.61 at fast_cold
+   * - shunted_w125_r250
+     - 3
+     - 62.03 (fast_cold)
+     - 12.38 (fast_cold)
+     - -15.85 (fast_cold)
+     - -12.94 (fast_cold)
+     - 2.25 (slow_hot)
+     - 0.66 (fast_cold)
+     - margin_ps 0.7958 at tt, margin_ps 0.8414 at slow_hot, margin_ps 0.6644 at fast_cold
+   * - shunted_w125_r300
+     - 3
+     - 62.26 (fast_cold)
+     - 10.96 (fast_cold)
+     - -17.97 (fast_cold)
+     - -13.60 (fast_cold)
+     - 2.26 (slow_hot)
+     - 0.95 (slow_hot)
+     - margin_ps 0.9524 at slow_hot, margin_ps 0.9563 at fast_cold
+   * - shunted_w125_r400
+     - 3
+     - 62.49 (fast_cold)
+     - 9.97 (fast_cold)
+     - -19.58 (slow_hot)
+     - -14.32 (fast_cold)
+     - 2.26 (slow_hot)
+     - 0.44 (slow_hot)
+     - margin_ps 0.4412 at slow_hot
+   * - shunted_w125_r500
+     - 3
+     - 62.62 (fast_cold)
+     - 9.92 (fast_cold)
+     - -17.08 (slow_hot)
+     - -13.62 (slow_hot)
+     - 2.25 (slow_hot)
+     - -0.08 (slow_hot)
+     - margin_ps -0.07889 at slow_hot
+   * - shunted_w125_r800
+     - 3
+     - 62.83 (fast_cold)
+     - 10.23 (fast_cold)
+     - -13.92 (slow_hot)
+     - -11.96 (slow_hot)
+     - 2.24 (slow_hot)
+     - -1.15 (slow_hot)
+     - margin_ps 0.9309 at tt, margin_ps -1.149 at slow_hot
    * - shunted_w150_r0
-     - 1
-     - 65.99 (tt)
-     - 15.22 (tt)
-     - -11.65 (tt)
-     - -11.08 (tt)
-     - 1.72 (tt)
-     - -1.92 (tt)
-     - margin_ps -1.919 at tt, variation_pct 15.22 at tt
+     - 3
+     - 63.92 (fast_cold)
+     - 16.21 (fast_cold)
+     - -10.32 (slow_hot)
+     - -10.28 (slow_hot)
+     - 2.18 (slow_hot)
+     - -3.44 (slow_hot)
+     - margin_ps -1.919 at tt, variation_pct 15.22 at tt, margin_ps -3.444 at slow_hot, variation_pct 16.09 at slow_hot, s11_db -10.32 at slow_hot, s22_db -10.28 at slow_hot, margin_ps -0.6691 at fast_cold, variation_pct 16.21 at fast_cold
+   * - shunted_w150_r250
+     - 3
+     - 61.74 (fast_cold)
+     - 14.42 (fast_cold)
+     - -14.95 (fast_cold)
+     - -12.49 (fast_cold)
+     - 2.29 (slow_hot)
+     - 0.51 (slow_hot)
+     - margin_ps 0.8795 at tt, variation_pct 13.19 at tt, margin_ps 0.5059 at slow_hot, margin_ps 0.9647 at fast_cold, variation_pct 14.42 at fast_cold
    * - shunted_w150_r300
      - 3
      - 61.96 (fast_cold)
@@ -208,6 +307,15 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - 2.29 (slow_hot)
      - 0.64 (slow_hot)
      - margin_ps 0.6428 at slow_hot, variation_pct 14.07 at fast_cold
+   * - shunted_w150_r400
+     - 3
+     - 62.24 (fast_cold)
+     - 13.66 (fast_cold)
+     - -15.25 (slow_hot)
+     - -13.43 (fast_cold)
+     - 2.29 (slow_hot)
+     - 0.52 (slow_hot)
+     - margin_ps 0.5239 at slow_hot, variation_pct 13.66 at fast_cold
    * - shunted_w150_r500
      - 3
      - 62.42 (fast_cold)
@@ -218,59 +326,86 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - 0.14 (slow_hot)
      - margin_ps 0.1365 at slow_hot, variation_pct 13.41 at fast_cold
    * - shunted_w150_r800
-     - 1
-     - 64.79 (tt)
-     - 13.08 (tt)
-     - -15.40 (tt)
-     - -14.53 (tt)
-     - 1.80 (tt)
-     - 0.60 (tt)
-     - margin_ps 0.602 at tt, variation_pct 13.08 at tt
+     - 3
+     - 62.79 (fast_cold)
+     - 13.81 (fast_cold)
+     - -15.02 (slow_hot)
+     - -13.05 (slow_hot)
+     - 2.25 (slow_hot)
+     - -0.67 (slow_hot)
+     - margin_ps 0.602 at tt, variation_pct 13.08 at tt, margin_ps -0.6698 at slow_hot, variation_pct 13.81 at fast_cold
    * - shunted_w200_r0
-     - 1
-     - 64.87 (tt)
-     - 28.39 (tt)
-     - -10.25 (tt)
-     - -10.71 (tt)
-     - 2.02 (tt)
-     - -1.00 (tt)
-     - margin_ps -0.9973 at tt, variation_pct 28.39 at tt, s11_db -10.25 at tt, s22_db -10.71 at tt
+     - 3
+     - 63.49 (fast_cold)
+     - 32.95 (slow_hot)
+     - -9.54 (fast_cold)
+     - -9.82 (fast_cold)
+     - 2.54 (slow_hot)
+     - -1.58 (slow_hot)
+     - margin_ps -0.9973 at tt, variation_pct 28.39 at tt, s11_db -10.25 at tt, s22_db -10.71 at tt, margin_ps -1.581 at slow_hot, variation_pct 32.95 at slow_hot, s11_db -10.27 at slow_hot, margin_ps -1.144 at fast_cold, variation_pct 27.1 at fast_cold, s11_db -9.544 at fast_cold, s22_db -9.824 at fast_cold
+   * - shunted_w200_r250
+     - 3
+     - 61.34 (fast_cold)
+     - 29.13 (fast_cold)
+     - -11.66 (slow_hot)
+     - -10.70 (fast_cold)
+     - 2.48 (slow_hot)
+     - -0.56 (tt)
+     - margin_ps -0.5623 at tt, variation_pct 28.8 at tt, margin_ps -0.5348 at slow_hot, variation_pct 28.58 at slow_hot, margin_ps -0.1305 at fast_cold, variation_pct 29.13 at fast_cold, s22_db -10.7 at fast_cold
    * - shunted_w200_r300
-     - 1
-     - 63.48 (tt)
-     - 27.93 (tt)
-     - -12.08 (tt)
-     - -11.34 (tt)
-     - 2.04 (tt)
-     - -0.19 (tt)
-     - margin_ps -0.1863 at tt, variation_pct 27.93 at tt
+     - 3
+     - 61.55 (fast_cold)
+     - 28.70 (slow_hot)
+     - -11.58 (slow_hot)
+     - -10.77 (fast_cold)
+     - 2.51 (slow_hot)
+     - -0.46 (slow_hot)
+     - margin_ps -0.1863 at tt, variation_pct 27.93 at tt, margin_ps -0.4593 at slow_hot, variation_pct 28.7 at slow_hot, margin_ps 0.2187 at fast_cold, variation_pct 27.63 at fast_cold, s22_db -10.77 at fast_cold
+   * - shunted_w200_r400
+     - 3
+     - 61.84 (fast_cold)
+     - 28.84 (slow_hot)
+     - -11.41 (slow_hot)
+     - -10.80 (fast_cold)
+     - 2.54 (slow_hot)
+     - -0.29 (slow_hot)
+     - margin_ps 0.3891 at tt, variation_pct 26.71 at tt, margin_ps -0.2872 at slow_hot, variation_pct 28.84 at slow_hot, margin_ps 0.7765 at fast_cold, variation_pct 25.6 at fast_cold, s22_db -10.8 at fast_cold
    * - shunted_w200_r500
-     - 1
-     - 63.89 (tt)
-     - 26.22 (tt)
-     - -11.70 (tt)
-     - -11.40 (tt)
-     - 2.08 (tt)
-     - 0.76 (tt)
-     - margin_ps 0.7602 at tt, variation_pct 26.22 at tt
+     - 3
+     - 62.04 (fast_cold)
+     - 28.91 (slow_hot)
+     - -11.27 (slow_hot)
+     - -10.75 (fast_cold)
+     - 2.56 (slow_hot)
+     - -0.16 (slow_hot)
+     - margin_ps 0.7602 at tt, variation_pct 26.22 at tt, margin_ps -0.1611 at slow_hot, variation_pct 28.91 at slow_hot, variation_pct 24.65 at fast_cold, s22_db -10.75 at fast_cold
    * - shunted_w200_r800
-     - 1
-     - 64.19 (tt)
-     - 25.46 (tt)
-     - -11.28 (tt)
-     - -11.26 (tt)
-     - 2.08 (tt)
-     - 0.74 (tt)
-     - margin_ps 0.7391 at tt, variation_pct 25.46 at tt
+     - 3
+     - 62.43 (fast_cold)
+     - 30.09 (slow_hot)
+     - -10.88 (fast_cold)
+     - -10.54 (fast_cold)
+     - 2.57 (slow_hot)
+     - -0.37 (slow_hot)
+     - margin_ps 0.7391 at tt, variation_pct 25.46 at tt, margin_ps -0.3721 at slow_hot, variation_pct 30.09 at slow_hot, s11_db -10.97 at slow_hot, margin_ps 0.998 at fast_cold, variation_pct 24.51 at fast_cold, s11_db -10.88 at fast_cold, s22_db -10.54 at fast_cold
    * - plain_w75_r0
-     - 1
-     - 61.46 (tt)
-     - 17.90 (tt)
-     - -8.03 (tt)
-     - -7.79 (tt)
-     - 2.02 (tt)
-     - -1.49 (tt)
-     - margin_ps -1.494 at tt, variation_pct 17.9 at tt, s11_db -8.026 at tt, s22_db -7.794 at tt
+     - 3
+     - 60.19 (fast_cold)
+     - 23.38 (slow_hot)
+     - -6.61 (slow_hot)
+     - -6.80 (slow_hot)
+     - 2.77 (slow_hot)
+     - -3.47 (slow_hot)
+     - margin_ps -1.494 at tt, variation_pct 17.9 at tt, s11_db -8.026 at tt, s22_db -7.794 at tt, margin_ps -3.471 at slow_hot, variation_pct 23.38 at slow_hot, s11_db -6.608 at slow_hot, s22_db -6.797 at slow_hot, margin_ps -0.01323 at fast_cold, variation_pct 14.77 at fast_cold, s11_db -8.938 at fast_cold, s22_db -8.311 at fast_cold
+   * - plain_w75_r250
+     - 3
+     - 62.39 (fast_cold)
+     - 8.63 (slow_hot)
+     - -20.57 (slow_hot)
+     - -14.18 (slow_hot)
+     - 2.55 (slow_hot)
+     - -0.28 (slow_hot)
+     - margin_ps -0.2759 at slow_hot
    * - plain_w75_r300
      - 3
      - 62.46 (fast_cold)
@@ -280,33 +415,51 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - 2.59 (slow_hot)
      - -0.60 (slow_hot)
      - margin_ps -0.6019 at slow_hot
+   * - plain_w75_r400
+     - 3
+     - 62.38 (fast_cold)
+     - 11.73 (slow_hot)
+     - -14.31 (slow_hot)
+     - -11.53 (slow_hot)
+     - 2.65 (slow_hot)
+     - -1.10 (slow_hot)
+     - margin_ps 0.9072 at tt, margin_ps -1.104 at slow_hot
    * - plain_w75_r500
-     - 1
-     - 63.48 (tt)
-     - 8.46 (tt)
-     - -16.88 (tt)
-     - -12.70 (tt)
-     - 1.97 (tt)
-     - 0.51 (tt)
-     - margin_ps 0.5117 at tt
+     - 3
+     - 62.20 (fast_cold)
+     - 13.06 (slow_hot)
+     - -12.67 (slow_hot)
+     - -10.59 (slow_hot)
+     - 2.68 (slow_hot)
+     - -1.47 (slow_hot)
+     - margin_ps 0.5117 at tt, margin_ps -1.472 at slow_hot, variation_pct 13.06 at slow_hot, s22_db -10.59 at slow_hot
    * - plain_w75_r800
-     - 1
-     - 62.87 (tt)
-     - 10.37 (tt)
-     - -13.23 (tt)
-     - -10.98 (tt)
-     - 1.99 (tt)
-     - -0.01 (tt)
-     - margin_ps -0.007944 at tt, s22_db -10.98 at tt
+     - 3
+     - 61.72 (fast_cold)
+     - 16.01 (slow_hot)
+     - -10.32 (slow_hot)
+     - -9.19 (slow_hot)
+     - 2.72 (slow_hot)
+     - -1.99 (slow_hot)
+     - margin_ps -0.007944 at tt, s22_db -10.98 at tt, margin_ps -1.988 at slow_hot, variation_pct 16.01 at slow_hot, s11_db -10.32 at slow_hot, s22_db -9.188 at slow_hot
    * - plain_w100_r0
-     - 1
-     - 63.09 (tt)
-     - 14.46 (tt)
-     - -9.31 (tt)
-     - -8.94 (tt)
-     - 1.87 (tt)
-     - -1.49 (tt)
-     - margin_ps -1.488 at tt, variation_pct 14.46 at tt, s11_db -9.309 at tt, s22_db -8.94 at tt
+     - 3
+     - 61.18 (fast_cold)
+     - 17.81 (slow_hot)
+     - -7.85 (slow_hot)
+     - -7.94 (slow_hot)
+     - 2.41 (slow_hot)
+     - -2.59 (slow_hot)
+     - margin_ps -1.488 at tt, variation_pct 14.46 at tt, s11_db -9.309 at tt, s22_db -8.94 at tt, margin_ps -2.594 at slow_hot, variation_pct 17.81 at slow_hot, s11_db -7.853 at slow_hot, s22_db -7.945 at slow_hot, margin_ps 0.0327 at fast_cold, variation_pct 14.51 at fast_cold, s11_db -10.25 at fast_cold, s22_db -9.418 at fast_cold
+   * - plain_w100_r250
+     - 3
+     - 61.91 (fast_cold)
+     - 10.56 (fast_cold)
+     - -17.42 (fast_cold)
+     - -13.32 (fast_cold)
+     - 2.44 (slow_hot)
+     - 0.27 (fast_cold)
+     - margin_ps 0.742 at tt, margin_ps 0.6983 at slow_hot, margin_ps 0.265 at fast_cold
    * - plain_w100_r300
      - 3
      - 62.13 (fast_cold)
@@ -316,6 +469,15 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - 2.45 (slow_hot)
      - 0.39 (slow_hot)
      - margin_ps 0.3906 at slow_hot, margin_ps 0.7228 at fast_cold
+   * - plain_w100_r400
+     - 3
+     - 62.24 (fast_cold)
+     - 9.24 (fast_cold)
+     - -16.99 (slow_hot)
+     - -13.18 (slow_hot)
+     - 2.46 (slow_hot)
+     - -0.04 (slow_hot)
+     - margin_ps -0.0376 at slow_hot
    * - plain_w100_r500
      - 3
      - 62.22 (fast_cold)
@@ -326,86 +488,176 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - -0.30 (slow_hot)
      - margin_ps -0.3004 at slow_hot
    * - plain_w100_r800
-     - 1
-     - 63.63 (tt)
-     - 9.74 (tt)
-     - -15.44 (tt)
-     - -12.51 (tt)
-     - 1.92 (tt)
-     - 0.61 (tt)
-     - margin_ps 0.6072 at tt
+     - 3
+     - 62.01 (fast_cold)
+     - 11.67 (slow_hot)
+     - -12.10 (slow_hot)
+     - -10.54 (slow_hot)
+     - 2.45 (slow_hot)
+     - -0.84 (slow_hot)
+     - margin_ps 0.6072 at tt, margin_ps -0.8389 at slow_hot, s22_db -10.54 at slow_hot
+   * - plain_w125_r0
+     - 3
+     - 61.94 (fast_cold)
+     - 17.15 (fast_cold)
+     - -8.95 (slow_hot)
+     - -8.95 (slow_hot)
+     - 2.34 (slow_hot)
+     - -2.88 (slow_hot)
+     - margin_ps -1.451 at tt, variation_pct 15.52 at tt, s11_db -10.39 at tt, s22_db -9.87 at tt, margin_ps -2.877 at slow_hot, variation_pct 15.61 at slow_hot, s11_db -8.946 at slow_hot, s22_db -8.948 at slow_hot, margin_ps -0.3232 at fast_cold, variation_pct 17.15 at fast_cold, s22_db -10.29 at fast_cold
+   * - plain_w125_r250
+     - 3
+     - 61.56 (fast_cold)
+     - 14.90 (fast_cold)
+     - -15.69 (fast_cold)
+     - -12.93 (fast_cold)
+     - 2.44 (slow_hot)
+     - -0.26 (fast_cold)
+     - margin_ps 0.1947 at tt, margin_ps 0.4534 at slow_hot, margin_ps -0.2562 at fast_cold, variation_pct 14.9 at fast_cold
+   * - plain_w125_r300
+     - 3
+     - 61.82 (fast_cold)
+     - 14.20 (fast_cold)
+     - -17.80 (fast_cold)
+     - -13.64 (fast_cold)
+     - 2.44 (slow_hot)
+     - 0.09 (fast_cold)
+     - margin_ps 0.5535 at tt, margin_ps 0.5701 at slow_hot, margin_ps 0.09386 at fast_cold, variation_pct 14.2 at fast_cold
+   * - plain_w125_r400
+     - 3
+     - 62.04 (fast_cold)
+     - 13.63 (fast_cold)
+     - -19.56 (slow_hot)
+     - -13.86 (fast_cold)
+     - 2.43 (slow_hot)
+     - 0.23 (slow_hot)
+     - margin_ps 0.2319 at slow_hot, margin_ps 0.841 at fast_cold, variation_pct 13.63 at fast_cold
+   * - plain_w125_r500
+     - 3
+     - 62.10 (fast_cold)
+     - 13.46 (fast_cold)
+     - -16.94 (slow_hot)
+     - -13.40 (slow_hot)
+     - 2.42 (slow_hot)
+     - -0.19 (slow_hot)
+     - margin_ps -0.1877 at slow_hot, variation_pct 13.46 at fast_cold
+   * - plain_w125_r800
+     - 3
+     - 62.11 (fast_cold)
+     - 13.34 (fast_cold)
+     - -13.67 (slow_hot)
+     - -11.70 (slow_hot)
+     - 2.40 (slow_hot)
+     - -0.98 (slow_hot)
+     - margin_ps 0.7246 at tt, margin_ps -0.9834 at slow_hot, variation_pct 13.34 at fast_cold
    * - plain_w150_r0
-     - 1
-     - 65.09 (tt)
-     - 20.17 (tt)
-     - -11.33 (tt)
-     - -10.67 (tt)
-     - 1.88 (tt)
-     - -2.00 (tt)
-     - margin_ps -2.001 at tt, variation_pct 20.17 at tt, s22_db -10.67 at tt
+     - 3
+     - 62.60 (fast_cold)
+     - 22.74 (fast_cold)
+     - -9.92 (slow_hot)
+     - -9.86 (slow_hot)
+     - 2.32 (slow_hot)
+     - -4.18 (slow_hot)
+     - margin_ps -2.001 at tt, variation_pct 20.17 at tt, s22_db -10.67 at tt, margin_ps -4.177 at slow_hot, variation_pct 19.87 at slow_hot, s11_db -9.919 at slow_hot, s22_db -9.858 at slow_hot, margin_ps -0.4624 at fast_cold, variation_pct 22.74 at fast_cold, s22_db -11 at fast_cold
+   * - plain_w150_r250
+     - 3
+     - 61.34 (fast_cold)
+     - 21.61 (fast_cold)
+     - -14.75 (fast_cold)
+     - -12.72 (fast_cold)
+     - 2.45 (slow_hot)
+     - 0.03 (fast_cold)
+     - margin_ps 0.1966 at tt, variation_pct 18.15 at tt, margin_ps 0.1412 at slow_hot, variation_pct 14.21 at slow_hot, margin_ps 0.03094 at fast_cold, variation_pct 21.61 at fast_cold
    * - plain_w150_r300
-     - 1
-     - 63.52 (tt)
-     - 17.88 (tt)
-     - -17.07 (tt)
-     - -14.10 (tt)
-     - 2.05 (tt)
-     - 0.31 (tt)
-     - margin_ps 0.3104 at tt, variation_pct 17.88 at tt
+     - 3
+     - 61.60 (fast_cold)
+     - 21.22 (fast_cold)
+     - -16.19 (slow_hot)
+     - -13.33 (fast_cold)
+     - 2.45 (slow_hot)
+     - 0.09 (slow_hot)
+     - margin_ps 0.3104 at tt, variation_pct 17.88 at tt, margin_ps 0.09369 at slow_hot, variation_pct 14.23 at slow_hot, margin_ps 0.217 at fast_cold, variation_pct 21.22 at fast_cold
+   * - plain_w150_r400
+     - 3
+     - 61.84 (fast_cold)
+     - 20.54 (fast_cold)
+     - -16.10 (slow_hot)
+     - -13.64 (fast_cold)
+     - 2.44 (slow_hot)
+     - -0.07 (slow_hot)
+     - margin_ps 0.4611 at tt, variation_pct 17.52 at tt, margin_ps -0.07338 at slow_hot, variation_pct 14.72 at slow_hot, margin_ps 0.5901 at fast_cold, variation_pct 20.54 at fast_cold
    * - plain_w150_r500
-     - 1
-     - 63.91 (tt)
-     - 17.54 (tt)
-     - -16.43 (tt)
-     - -14.69 (tt)
-     - 2.01 (tt)
-     - 0.53 (tt)
-     - margin_ps 0.5276 at tt, variation_pct 17.54 at tt
+     - 3
+     - 61.96 (fast_cold)
+     - 20.63 (fast_cold)
+     - -16.00 (slow_hot)
+     - -13.84 (fast_cold)
+     - 2.42 (slow_hot)
+     - -0.33 (slow_hot)
+     - margin_ps 0.5276 at tt, variation_pct 17.54 at tt, margin_ps -0.3294 at slow_hot, variation_pct 15.34 at slow_hot, margin_ps 0.8759 at fast_cold, variation_pct 20.63 at fast_cold
    * - plain_w150_r800
-     - 1
-     - 64.22 (tt)
-     - 18.25 (tt)
-     - -15.98 (tt)
-     - -14.55 (tt)
-     - 1.97 (tt)
-     - 0.30 (tt)
-     - margin_ps 0.3001 at tt, variation_pct 18.25 at tt
+     - 3
+     - 62.14 (fast_cold)
+     - 20.93 (fast_cold)
+     - -15.05 (slow_hot)
+     - -12.72 (slow_hot)
+     - 2.40 (slow_hot)
+     - -1.20 (slow_hot)
+     - margin_ps 0.3001 at tt, variation_pct 18.25 at tt, margin_ps -1.203 at slow_hot, variation_pct 16.61 at slow_hot, variation_pct 20.93 at fast_cold
    * - plain_w200_r0
-     - 1
-     - 65.50 (tt)
-     - 60.05 (tt)
-     - -8.59 (tt)
-     - -9.88 (tt)
-     - 2.05 (tt)
-     - -4.08 (tt)
-     - margin_ps -4.08 at tt, variation_pct 60.05 at tt, s11_db -8.595 at tt, s22_db -9.882 at tt
+     - 3
+     - 63.57 (fast_cold)
+     - 81.20 (fast_cold)
+     - -7.59 (fast_cold)
+     - -8.59 (fast_cold)
+     - 2.43 (slow_hot)
+     - -4.21 (slow_hot)
+     - margin_ps -4.08 at tt, variation_pct 60.05 at tt, s11_db -8.595 at tt, s22_db -9.882 at tt, margin_ps -4.207 at slow_hot, variation_pct 63.04 at slow_hot, s11_db -9.326 at slow_hot, s22_db -10.98 at slow_hot, margin_ps -3.99 at fast_cold, variation_pct 81.2 at fast_cold, s11_db -7.585 at fast_cold, s22_db -8.589 at fast_cold
+   * - plain_w200_r250
+     - 3
+     - 61.14 (fast_cold)
+     - 65.17 (slow_hot)
+     - -11.51 (slow_hot)
+     - -10.55 (fast_cold)
+     - 2.46 (slow_hot)
+     - -0.60 (slow_hot)
+     - margin_ps -0.5648 at tt, variation_pct 47.1 at tt, margin_ps -0.5978 at slow_hot, variation_pct 65.17 at slow_hot, margin_ps -0.2308 at fast_cold, variation_pct 65.04 at fast_cold, s22_db -10.55 at fast_cold
    * - plain_w200_r300
-     - 1
-     - 63.29 (tt)
-     - 48.45 (tt)
-     - -11.51 (tt)
-     - -11.22 (tt)
-     - 2.18 (tt)
-     - -0.24 (tt)
-     - margin_ps -0.2424 at tt, variation_pct 48.45 at tt
+     - 3
+     - 61.38 (fast_cold)
+     - 66.82 (fast_cold)
+     - -11.28 (slow_hot)
+     - -10.47 (fast_cold)
+     - 2.48 (slow_hot)
+     - -0.45 (slow_hot)
+     - margin_ps -0.2424 at tt, variation_pct 48.45 at tt, margin_ps -0.4509 at slow_hot, variation_pct 64.89 at slow_hot, margin_ps -0.04554 at fast_cold, variation_pct 66.82 at fast_cold, s22_db -10.47 at fast_cold
+   * - plain_w200_r400
+     - 3
+     - 61.68 (fast_cold)
+     - 69.70 (fast_cold)
+     - -10.81 (fast_cold)
+     - -10.26 (fast_cold)
+     - 2.50 (slow_hot)
+     - -0.48 (slow_hot)
+     - margin_ps -0.08945 at tt, variation_pct 50.27 at tt, s11_db -10.99 at tt, margin_ps -0.484 at slow_hot, variation_pct 64.55 at slow_hot, s11_db -10.92 at slow_hot, margin_ps 0.06887 at fast_cold, variation_pct 69.7 at fast_cold, s11_db -10.81 at fast_cold, s22_db -10.26 at fast_cold
    * - plain_w200_r500
-     - 1
-     - 63.84 (tt)
-     - 51.78 (tt)
-     - -10.61 (tt)
-     - -10.98 (tt)
-     - 2.18 (tt)
-     - -0.16 (tt)
-     - margin_ps -0.157 at tt, variation_pct 51.78 at tt, s11_db -10.61 at tt, s22_db -10.98 at tt
+     - 3
+     - 61.89 (fast_cold)
+     - 71.61 (fast_cold)
+     - -10.28 (fast_cold)
+     - -10.06 (fast_cold)
+     - 2.50 (slow_hot)
+     - -0.57 (slow_hot)
+     - margin_ps -0.157 at tt, variation_pct 51.78 at tt, s11_db -10.61 at tt, s22_db -10.98 at tt, margin_ps -0.5735 at slow_hot, variation_pct 64.35 at slow_hot, s11_db -10.66 at slow_hot, margin_ps -0.01059 at fast_cold, variation_pct 71.61 at fast_cold, s11_db -10.28 at fast_cold, s22_db -10.06 at fast_cold
    * - plain_w200_r800
-     - 1
-     - 64.30 (tt)
-     - 54.44 (tt)
-     - -9.94 (tt)
-     - -10.67 (tt)
-     - 2.15 (tt)
-     - -1.15 (tt)
-     - margin_ps -1.153 at tt, variation_pct 54.44 at tt, s11_db -9.94 at tt, s22_db -10.67 at tt
+     - 3
+     - 62.30 (fast_cold)
+     - 74.79 (fast_cold)
+     - -9.37 (fast_cold)
+     - -9.63 (fast_cold)
+     - 2.49 (slow_hot)
+     - -1.58 (slow_hot)
+     - margin_ps -1.153 at tt, variation_pct 54.44 at tt, s11_db -9.94 at tt, s22_db -10.67 at tt, margin_ps -1.58 at slow_hot, variation_pct 64.02 at slow_hot, s11_db -10.22 at slow_hot, margin_ps -0.9762 at fast_cold, variation_pct 74.79 at fast_cold, s11_db -9.37 at fast_cold, s22_db -9.625 at fast_cold
 
 .. list-table:: Candidates with fourteen fine cells, worst figure over the three corners
    :header-rows: 1
@@ -447,13 +699,13 @@ Every candidate ran at tt. Those that missed a row at tt with the study's margin
      - 2.67 (slow_hot)
      - none
 
-What the screen shows
-~~~~~~~~~~~~~~~~~~~~~
+What the candidates show
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-- Without junction shunts, S11 and S22 reach -7.8 to -11.7 dB at tt, as the plan's behavioural model predicted, because the series resistance of the switches and spirals reflects uncorrected. Seven of the eight candidates without shunts miss a match row with the study's margin, and all eight miss the fine margin.
-- With shunts of 300 to 500 ohm, the match holds at W = 75 and 100 um on both arm types. An 800 ohm shunt leaves S22 within 1 dB of the limit at W = 75 um and costs fine margin elsewhere.
-- Variation grows steeply with the series width. At W = 100 um with 300 ohm shunts, plain and shunted arms read 7.8 and 7.9 % at tt. At W = 150 um with shunts, plain arms read 17.5 to 18.3 % and shunted arms 12.2 to 13.1 %. At W = 200 um, both types exceed 25 %. The arm shunt switches buy variation margin at W = 150 um and above, where the off switches' coupling into the unused arm is large. At W = 100 um they buy nothing that this study can measure.
-- With twelve fine cells, the fine margin is the row that fails first. Among the nine candidates that pass at tt, every one misses it at slow_hot by the study's 1 ps margin, and five miss the row itself. The fine range falls to 11.2 to 11.8 ps at slow_hot while the largest step grows to 11.1 to 12.6 ps. The plan's 14 ps of fine range, which it drew from ideal fine caps, shrinks to about 12 ps with the extracted varactor and the spiral ends.
+- Without junction shunts, the worst S11 reaches -6.6 to -10.3 dB over the corners, as the plan's behavioural model predicted, because the series resistance of the switches and spirals reflects uncorrected. Every candidate without shunts misses a match row with the study's margin, and the fine margin too.
+- With shunts of 250 to 500 ohm, the match holds at W = 75 to 125 um on both arm types. An 800 ohm shunt brings S22 to -9.2 to -13.1 dB at the worst corner.
+- Variation grows steeply with the series width. With shunts, the worst corner reads 9.2 to 11.7 % on plain arms and 8.6 to 12.0 % on shunted arms at W = 100 um, so the arm shunt switches buy nothing there. At W = 125 um the two read 13.3 to 14.9 % and 9.9 to 12.4 %, at W = 150 um 20.5 to 21.6 % and 13.4 to 14.4 %, and at W = 200 um both exceed 28 %. The arm shunt switches buy variation margin from W = 125 um upwards, where the off switches' coupling into the unused arm is large.
+- With twelve fine cells, no candidate passes at every corner, and the fine margin is the row that fails first. Nineteen candidates miss only the fine margin, all of them at slow_hot and some at the other corners too. The best of them keep 0.95 ps (shunted_w125_r300), 0.66 ps and 0.65 ps. The fine range falls to about 11.2 to 11.8 ps at slow_hot while the largest step grows to 11.1 ps or more. The plan's 14 ps of fine range, which it drew from ideal fine caps, shrinks to about 12 ps with the extracted varactor and the spiral ends.
 - With fourteen fine cells, the three candidates tried pass every row at every corner with the study's margins. The fine margin rises to 2.0 to 4.8 ps, and every other row keeps its margin.
 
 The chosen candidate
@@ -996,7 +1248,7 @@ For the line's configuration, this means the range entry of the switch-short fau
 Mismatch, supply and intercept
 ------------------------------
 
-These runs used signoff's own header on the chosen candidate, with ``study/topology.toml`` taking ``build/study/netlists/shunted_w100_r300_f14/ttd.spice`` as the schematic of ``ttd``. ``python -m suwline.topology`` writes that file with every cell inlined (``write_schematic``).
+The mismatch and supply runs used signoff's own header on the chosen candidate, with ``study/topology.toml`` taking ``build/study/netlists/shunted_w100_r300_f14/ttd.spice`` as the schematic of ``ttd``. ``python -m suwline.topology`` writes that file with every cell inlined (``write_schematic``). The intercept ran on the study's own header.
 
 .. list-table::
    :header-rows: 1
@@ -1010,19 +1262,75 @@ These runs used signoff's own header on the chosen candidate, with ``study/topol
    * - Supply 10 % down and up in every state
      - ``signoff sim study/topology.toml supply --schematic -D candidate=shunted_w100_r300_f14``
      - 0.16 ps at tt (001 fine low), 0.40 ps at slow_hot (101 fine low), 0.10 ps at fast_cold (101 fine high), each with the supply 10 % down, against at most 1 ps
-   * - Two-tone transient at 6 GHz
-     - ``signoff sim study/topology.toml iip3 --corner tt --schematic -D candidate=shunted_w100_r300_f14``
-     - not run: one of the bench's 27 transients of 30 ns at a 2 ps step ran for more than 4 CPU minutes on the candidate without finishing, and it was stopped
+   * - Two-tone transient at 6 GHz, tt, code 000
+     - ``python -m suwline.topology --workers 8 --intercept tt``
+     - the post-script refused the run as undecided (see below); the intercepts read at -20 dBm lie between 12.9 and 26.8 dBm
 
 Mismatch moves the fine margin by hundredths of a picosecond, because the varactors' mismatch averages over fourteen cells. The supply shift stays well inside its row at every corner.
 
-The intercept of the line is not known yet. The iip3 bench needs a shorter run before it can go into CI on the extracted line: fewer VTUNE points after a first sweep, a coarser step where the tones allow it, or a harmonic-balance tool. Whether an off switch conducts at -3 dBm is open for the same reason.
+The iip3 bench steps its 27 transients in one ngspice process. On the candidate each transient of 30 ns at a 2 ps step takes about 8 CPU minutes, so ``--intercept`` runs each step as a deck of its own over the cores and gives the 27 data files to ``benches/iip3_post.py`` together. The post-script refused the run, because at VTUNE = 0 V the intercepts from -20 and -10 dBm differ by 1.48 dB, more than the 1 dB it allows. The table below reads every point with the bench's own code (``read_point`` and ``evaluate`` of python/suwline/intercept.py) without that check, so its figures are measured but not judged.
+
+.. list-table:: Intercept of the chosen candidate at tt, code 000, read without the agreement check
+   :header-rows: 1
+
+   * - VTUNE
+     - From -20 dBm
+     - From -10 dBm
+     - IM3 slope, -20 to -10 dBm
+     - IM3 slope, -10 to -3 dBm
+   * - 0 V
+     - 26.75 dBm
+     - 25.27 dBm
+     - 3.30
+     - 3.29
+   * - 0.20 V
+     - 17.27 dBm
+     - 15.83 dBm
+     - 3.29
+     - 3.08
+   * - 0.25 V
+     - 12.86 dBm
+     - 12.95 dBm
+     - 2.98
+     - 2.47
+   * - 0.30 V
+     - 14.53 dBm
+     - 14.68 dBm
+     - 2.97
+     - 2.44
+   * - 0.35 V
+     - 15.85 dBm
+     - 17.53 dBm
+     - 2.66
+     - 2.10
+   * - 0.40 V
+     - 16.40 dBm
+     - 17.52 dBm
+     - 2.78
+     - 2.60
+   * - 0.45 V
+     - 18.85 dBm
+     - 20.73 dBm
+     - 2.62
+     - 3.02
+   * - 0.50 V
+     - 21.06 dBm
+     - 25.12 dBm
+     - 2.19
+     - 3.11
+   * - 1.2 V (VDD)
+     - 25.80 dBm
+     - 25.56 dBm
+     - 3.05
+     - 3.28
+
+The intercept is lowest in the varactors' threshold region, 12.9 dBm at 0.25 V, and highest at the VTUNE ends, as case 3 of the plan's second reading expected. It lies some 13 dB above the stretch row's 0 dBm. The IM3 slopes between 2.2 and 3.3 show that the line is not a clean cubic at these levels, which is why the bench calls the intercept undecided. No slope from -10 to -3 dBm rises well above 3, so the runs show no off switch starting to conduct at two tones of -3 dBm. The run covers code 000 at tt only. The other corners and states, and a bench that can decide the intercept where the line is not a clean cubic, are open.
 
 What the study leaves open
 --------------------------
 
-- **Corners for failing candidates.** Candidates that missed at tt were not run at slow_hot and fast_cold. Widths of 125 um and shunts of 250 and 400 ohm were not run at all.
-- **Intercept.** The line's intercept and its off-switch onset were not measured (see above).
+- **Fourteen fine cells for every candidate.** Only three candidates were run with fourteen fine cells. Others, such as shunted_w125_r400, may pass with them too.
+- **Intercept.** The line's intercept was measured at tt in code 000 only, and the bench calls it undecided there (see above).
 - **Spiral sizing.** The spirals are the model's two-turn sizes. The model reads 14 to 16 % above the drawn partial sum for two-turn spirals (the open spiral_inductance row, doc/primitives.rst). If the partial sum is right, the drawn line's inductors are that much smaller than simulated, which shortens every delay and lowers every impedance by 7 to 8 %. The line's layout must size its spirals by the partial sum, and the study should be rerun once the model agrees with it.
 - **Skin effect.** The study sized each spiral by its DC inductance. The model's inductance falls 4.4 % by 6 GHz, which shortens the coarse steps (10.34, 20.59 and 20.77 ps at tt) and leaves the code table 5.7 ps off at fast_cold.
 - **The extracted line.** Routes other than the 15.3 pH allowance, the line's own coupling between cells, the guard ring and the shield are not in the candidates. They come with the line's layout and its own extraction.

@@ -247,6 +247,16 @@ class Candidate:
         return f"{self.arms}_w{self.width}_r{self.shunt}{fine}" + (f"_{self.fault}" if self.fault else "")
 
 
+def chosen_candidate(study):
+    """The candidate of the [chosen] table of the parameter set."""
+    chosen = study["chosen"]
+    candidate = Candidate(chosen["arms"], chosen["series_switch_um"], chosen["junction_shunt_ohm_slow_hot"],
+                          fine=chosen["fine_cells"])
+    if candidate.name != chosen["candidate"]:
+        raise StudyError(f"study/line.toml: [chosen] names {chosen['candidate']} but its sizes make {candidate.name}")
+    return candidate
+
+
 def candidates(study=None):
     study = study or parameters()
     table = study["candidates"]
@@ -576,6 +586,71 @@ def split(candidate, study, figures, factor, folder, frequencies=(2e9, 5e9, 12e9
     return found
 
 
+# Intercept
+
+def intercept_run(task):
+    """One level and VTUNE point of the iip3 bench on a candidate, in its own folder; the data file or an error."""
+    candidate, corner, level, point, lines, folder = task
+    try:
+        run_deck(folder, lines)
+        name = f"iip3_{point}_{level}dbm.data"
+        if not (folder / name).is_file():
+            raise StudyError(f"{folder}: the run wrote no {name}")
+        return folder / name, None
+    except Exception as error:
+        return None, f"{candidate.name} {level} dBm at {point}: {type(error).__name__}: {error}"
+
+
+def intercept_steps(body):
+    """The levels and VTUNE points that the iip3 deck's control block steps through, and its tran line."""
+    control = body.index(".control")
+    steps = {line.split()[1]: line.split()[2:] for line in body[control:] if line.strip().startswith("foreach ")}
+    if set(steps) != {"level", "point"}:
+        raise StudyError(f"benches/iip3.sp: the control block steps {sorted(steps)}, not level and point")
+    transients = [line.strip() for line in body[control:] if line.strip().startswith("tran ")]
+    if len(transients) != 1:
+        raise StudyError(f"benches/iip3.sp: the control block holds {len(transients)} tran lines, not one")
+    return steps, transients[0]
+
+
+def intercept(candidate, corner, study, figures, factor, workers):
+    """The iip3 bench on a candidate, its runs spread over the workers, then its post-script; its figures.
+
+    The bench's deck steps its levels and VTUNE points in one ngspice process, which takes hours on a
+    candidate line, so each step runs here as a deck of its own and the post-script reads them together.
+    """
+    body = bench_body("iip3.sp")
+    control = body.index(".control")
+    steps, transient = intercept_steps(body)
+    net, _ = netlist(candidate, study, figures, factor)
+    schematic = write_schematic(candidate, study, figures, factor)
+    target = STUDY / "runs" / candidate.name / f"iip3_{corner}"
+    if target.exists():
+        shutil.rmtree(target)
+    tasks = []
+    for level in steps["level"]:
+        for point in steps["point"]:
+            lines = [f"iip3 bench on {candidate.name}, {level} dBm at {point}", *header(corner), f".include {schematic}",
+                     *body[:control], ".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale",
+                     "set wr_vecnames", f"alterparam tone_dbm = {level}", f"alterparam tune = {point}", "reset",
+                     transient, "linearize v(drive) v(out) v(vtune) v(vdd)",
+                     f"wrdata iip3_{point}_{level}dbm.data v(drive) v(out) v(vtune) v(vdd)", "quit", ".endc", ".end"]
+            tasks.append((candidate, corner, level, point, lines, target / f"{point}_{level}"))
+    report(f"iip3 bench on {candidate.name} at {corner}: {len(tasks)} transients on {workers} workers")
+    with Pool(workers) as pool:
+        for done, (path, error) in enumerate(pool.imap_unordered(intercept_run, tasks), 1):
+            if error:
+                raise StudyError(error)
+            shutil.copy(path, target / path.name)
+            report(f"[{done}/{len(tasks)}] {path.name}")
+    done = subprocess.run([sys.executable, "benches/iip3_post.py", str(target)], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_VDD=str(corners()[corner]["vdd"])))
+    (target / "post.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise StudyError(f"benches/iip3_post.py failed in {target}: {done.stderr.strip()}")
+    return done.stdout
+
+
 # Summary
 
 # Margins a candidate must keep on its rows to pass the study
@@ -693,7 +768,10 @@ def main():
     parser.add_argument("--corners", nargs="*", help="corners to run, in this order (default: all of study/line.toml)")
     parser.add_argument("--fine-cells", type=int, help="fine cells of the chosen candidates, in place of study/line.toml's")
     parser.add_argument("--results", default=str(STUDY / "results.csv"), help="the table of figures to write")
+    parser.add_argument("--screen", action="store_true",
+                        help="run every candidate at tt first, then the other corners only for those that pass at tt")
     parser.add_argument("--report", action="store_true", help="print the results as tables and run nothing")
+    parser.add_argument("--intercept", metavar="CORNER", help="run the iip3 bench on the chosen candidate at a corner")
     arguments = parser.parse_args()
 
     # Print the tables of an earlier run
@@ -712,6 +790,15 @@ def main():
     factor = shunt_factor("slow_hot")
     report(f"rppd at slow_hot is {factor:.4f} times its typical value")
 
+    # Write the chosen candidate for signoff sim
+    path = write_schematic(chosen_candidate(study), study, figures, factor)
+    report(f"wrote the chosen candidate to {path}")
+
+    # Run the chosen candidate's intercept alone
+    if arguments.intercept:
+        print(intercept(chosen_candidate(study), arguments.intercept, study, figures, factor, arguments.workers), end="")
+        return
+
     # List the runs
     chosen = [candidate for candidate in candidates(study) if not arguments.only or candidate.name in arguments.only]
     if arguments.fine_cells:
@@ -722,8 +809,19 @@ def main():
                   for candidate in candidates(study) if candidate.name in arguments.faults for fault in FAULTS
                   if not (fault == "short_shunt2" and candidate.arms == "plain")]
     corner_list = arguments.corners or study["candidates"]["corners"]
-    tasks = [(candidate, bench, corner, study, figures, factor)
-             for corner in corner_list for candidate in chosen for bench in ("fine", "sparam")]
+    if arguments.screen:
+        run_tasks(arguments, [(candidate, bench, "tt", study, figures, factor)
+                              for candidate in chosen for bench in ("fine", "sparam")])
+        results = read_results(arguments.results)
+        chosen = [candidate for candidate in chosen if not verdict(results.get(candidate.name, {}).get("tt", {}))]
+        report(f"{len(chosen)} candidates pass at tt: {', '.join(candidate.name for candidate in chosen)}")
+        corner_list = [corner for corner in corner_list if corner != "tt"]
+    run_tasks(arguments, [(candidate, bench, corner, study, figures, factor)
+                          for corner in corner_list for candidate in chosen for bench in ("fine", "sparam")])
+
+
+def run_tasks(arguments, tasks):
+    """Run the tasks that no earlier pass finished over the workers, adding each result to the table as it comes."""
 
     # Keep the runs that an earlier pass finished
     results = Path(arguments.results)
@@ -733,8 +831,7 @@ def main():
             done_before = {(row["candidate"], row["bench"], row["corner"]) for row in csv.DictReader(previous)
                            if row["figure"] != "error"}
     tasks = [task for task in tasks if (task[0].name, task[1], task[2]) not in done_before]
-    report(f"{len(tasks)} runs of {len(chosen)} candidates on {arguments.workers} workers, "
-           f"{len(done_before)} finished before")
+    report(f"{len(tasks)} runs on {arguments.workers} workers, {len(done_before)} finished before")
 
     # Run them, adding each result to the table as it comes
     failed = 0

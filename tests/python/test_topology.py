@@ -225,3 +225,23 @@ def test_fault_table_names_the_catching_rows():
 def test_shunt_short_needs_a_shunt_switch():
     with pytest.raises(StudyError, match="no switch XGd2a"):
         topology.netlist(Candidate("plain", 100, 300, "short_shunt2"), study(), FIGURES, 1.1)
+
+
+def test_chosen_candidate_matches_its_name():
+    chosen = topology.chosen_candidate(study())
+    assert chosen.name == study()["chosen"]["candidate"] == "shunted_w100_r300_f14"
+    broken = dict(study(), chosen=dict(study()["chosen"], fine_cells=12))
+    with pytest.raises(StudyError, match="sizes make shunted_w100_r300"):
+        topology.chosen_candidate(broken)
+
+
+def test_intercept_steps_of_the_bench():
+    steps, transient = topology.intercept_steps(topology.bench_body("iip3.sp"))
+    report(f"iip3 steps: {steps}, {transient}")
+    assert steps["level"] == ["-20", "-10", "-3"]
+    assert steps["point"][0] == "0" and steps["point"][-1] == "vdd" and len(steps["point"]) == 9
+    assert transient.startswith("tran 2e-12 30.1e-9")
+    with pytest.raises(StudyError, match="steps"):
+        topology.intercept_steps([".control", "foreach level -20", "tran 1e-12 1e-9", ".endc"])
+    with pytest.raises(StudyError, match="tran lines"):
+        topology.intercept_steps([".control", "foreach level -20", "foreach point 0", ".endc"])
