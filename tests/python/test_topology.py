@@ -1,6 +1,5 @@
 """Topology study netlists"""
 
-import math
 import re
 import sys
 from pathlib import Path
