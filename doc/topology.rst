@@ -6,7 +6,7 @@ The topology study settles the delay line's coarse topology and sizes at transis
 Running the study
 -----------------
 
-``make study`` runs every candidate of ``study/line.toml`` at every corner, one ngspice thread per run, on every core. It first draws each switch width with ``suwline --switches`` and extracts it with ``signoff extract study/cells.toml``. It then extracts the signed-off varactor and MIM arrays and measures each switch with the switch bench at tt. The runs and their logs go to ``build/study/runs`` and the figures to ``build/study/results.csv``.
+``make study`` runs every candidate of ``study/line.toml`` at every corner, one ngspice thread per run, on every core. It then runs three candidates with fourteen fine cells, the faults of the chosen and the best plain-arm candidate, and the chosen candidate's intercept, mismatch and supply runs. Each step first draws each switch width with ``suwline --switches`` and extracts it with ``signoff extract study/cells.toml``. It then extracts the signed-off varactor and MIM arrays and measures each switch with the switch bench at tt. The runs and their logs go to ``build/study/runs`` and the figures to ``build/study/results.csv``.
 
 ``python -m suwline.topology`` (with ``PYTHONPATH=python``) takes these options:
 
@@ -25,6 +25,10 @@ Running the study
      - fine cells of the chosen candidates, in place of the parameter set's
    * - ``--faults NAME...``
      - every fault of the study on these candidates
+   * - ``--screen``
+     - every candidate at tt first, then the other corners only for those that pass at tt
+   * - ``--intercept CORNER``
+     - the iip3 bench on the chosen candidate, its transients spread over the workers
    * - ``--report``
      - print the tables of ``results.csv`` and run nothing
 
