@@ -36,48 +36,71 @@ class Half:
         return [*self.on, *self.off_from_a, *self.off_from_b]
 
 
-def read_currents(path, sources, frequency):
-    """The complex current through each named source, from the wrdata file of a one-point AC run.
+def finite_number(word, place):
+    """The value of one word of a data file, which must be a finite number."""
+    if word.lower().lstrip("+-") in NOT_FINITE:
+        raise BenchDataError(f"{place}: {word} is not a finite number; the simulation failed")
+    if not NUMBER.fullmatch(word):
+        raise BenchDataError(f"{place}: {word!r} is not a number")
+    value = float(word)
+    if not math.isfinite(value):
+        raise BenchDataError(f"{place}: {word} is not a finite number; the simulation failed")
+    return value
 
-    The deck writes it with wr_singlescale and wr_vecnames: a header naming the frequency and each
-    current twice (real and imaginary part), then a single row of numbers.
+
+def read_table(path, columns, described, missing="the deck wrote no data"):
+    """The rows of a wrdata file as (line number, [values]), after its header is held to the column names.
+
+    A deck writes it with wr_singlescale and wr_vecnames: one header line naming each column, the real and
+    imaginary part of a complex vector each under its name, then rows of numbers. described says what the
+    columns are, for the message on a header of the wrong width; missing says why a file may be absent.
     """
     path = Path(path)
     if not path.is_file():
-        raise BenchDataError(f"{path}: no such file; the deck wrote no data")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1) if line.strip()]
+        raise BenchDataError(f"{path}: no such file; {missing}")
+    lines = [(number, line) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1) if line.strip()]
     if not lines:
         raise BenchDataError(f"{path}: the file is empty")
 
     # Check the header
-    expected = ["frequency"] + [f"i({name.lower()})" for name in sources for _ in ("real", "imaginary")]
-    number, header = lines[0]
-    if len(header) != len(expected):
-        raise BenchDataError(f"{path}, line {number}: the header has {len(header)} columns where {len(expected)} were expected "
-                             f"(the frequency, and the real and imaginary part of {len(sources)} currents)")
-    for column, (found, wanted) in enumerate(zip(header, expected), 1):
+    number, header = lines[0][0], lines[0][1].split()
+    if len(header) != len(columns):
+        raise BenchDataError(f"{path}, line {number}: the header has {len(header)} columns where {len(columns)} were expected "
+                             f"({described})")
+    for column, (found, wanted) in enumerate(zip(header, columns), 1):
         if found.lower() != wanted:
             raise BenchDataError(f"{path}, line {number}, column {column}: the header names {found} where {wanted} was expected")
 
+    # Read the rows, word by word only where a row does not parse whole
+    whole = re.compile(rf"\s*{NUMBER.pattern}(?:\s+{NUMBER.pattern}){{{len(columns) - 1}}}\s*")
+    rows = []
+    for number, line in lines[1:]:
+        words = line.split()
+        if not whole.fullmatch(line):
+            if len(words) != len(columns):
+                raise BenchDataError(f"{path}, line {number}: the data row has {len(words)} columns where {len(columns)} were expected")
+            for column, (word, name) in enumerate(zip(words, columns), 1):
+                finite_number(word, f"{path}, line {number}, column {column} ({name})")
+        values = [float(word) for word in words]
+        for column, (value, name) in enumerate(zip(values, columns), 1):
+            if not math.isfinite(value):
+                raise BenchDataError(f"{path}, line {number}, column {column} ({name}): {words[column - 1]} is not a finite "
+                                     "number; the simulation failed")
+        rows.append((number, values))
+    return rows
+
+
+def read_currents(path, sources, frequency):
+    """The complex current through each named source, from the wrdata file of a one-point AC run."""
+    expected = ["frequency"] + [f"i({name.lower()})" for name in sources for _ in ("real", "imaginary")]
+    rows = read_table(path, expected, f"the frequency, and the real and imaginary part of {len(sources)} currents")
+
     # Check the one data row
-    rows = lines[1:]
     if not rows:
         raise BenchDataError(f"{path}: the file holds a header but no data row")
     if len(rows) > 1:
         raise BenchDataError(f"{path}: the file holds {len(rows)} data rows where one was expected (a one-point run)")
-    number, row = rows[0]
-    if len(row) != len(expected):
-        raise BenchDataError(f"{path}, line {number}: the data row has {len(row)} columns where {len(expected)} were expected")
-
-    # Read the numbers
-    values = []
-    for column, (word, name) in enumerate(zip(row, expected), 1):
-        place = f"{path}, line {number}, column {column} ({name})"
-        if word.lower().lstrip("+-") in NOT_FINITE:
-            raise BenchDataError(f"{place}: {word} is not a finite number; the simulation failed")
-        if not NUMBER.fullmatch(word):
-            raise BenchDataError(f"{place}: {word!r} is not a number")
-        values.append(float(word))
+    values = rows[0][1]
 
     # Check the frequency
     if not math.isclose(values[0], frequency, rel_tol=1e-6):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from suwline.admittance import NOT_FINITE, NUMBER, BenchDataError, read_currents
+from suwline.admittance import BenchDataError, read_currents, read_table
 
 FREQUENCY_HZ = 6e9
 
@@ -42,18 +42,6 @@ def sweep_points(vdd):
     return np.array(points + [vdd])
 
 
-def finite_number(word, place):
-    """The value of one word of a data file, which must be a finite number."""
-    if word.lower().lstrip("+-") in NOT_FINITE:
-        raise BenchDataError(f"{place}: {word} is not a finite number; the simulation failed")
-    if not NUMBER.fullmatch(word):
-        raise BenchDataError(f"{place}: {word!r} is not a number")
-    value = float(word)
-    if not math.isfinite(value):
-        raise BenchDataError(f"{place}: {word} is not a finite number; the simulation failed")
-    return value
-
-
 def read_sweep(path, sources, frequency=FREQUENCY_HZ):
     """The Sweep of a varactor deck's wrdata file.
 
@@ -61,33 +49,11 @@ def read_sweep(path, sources, frequency=FREQUENCY_HZ):
     and VDD of the step's operating point, and each LINE current twice (real and imaginary part), then
     one row for each step.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path}: no such file; the deck wrote no data")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1) if line.strip()]
-    if not lines:
-        raise BenchDataError(f"{path}: the file is empty")
-
-    # Check the header
     expected = SWEEP_COLUMNS + [f"i({name.lower()})" for name in sources for _ in ("real", "imaginary")]
-    line, header = lines[0]
-    if len(header) != len(expected):
-        raise BenchDataError(f"{path}, line {line}: the header has {len(header)} columns where {len(expected)} were expected "
-                             f"(the frequency, TUNE, VDD, and the real and imaginary part of {len(sources)} currents)")
-    for column, (found, wanted) in enumerate(zip(header, expected), 1):
-        if found.lower() != wanted:
-            raise BenchDataError(f"{path}, line {line}, column {column}: the header names {found} where {wanted} was expected")
-
-    # Read the rows
-    rows = lines[1:]
+    rows = read_table(path, expected, f"the frequency, TUNE, VDD, and the real and imaginary part of {len(sources)} currents")
     if not rows:
         raise BenchDataError(f"{path}: the file holds a header but no step")
-    values = np.empty((len(rows), len(expected)))
-    for index, (line, row) in enumerate(rows):
-        if len(row) != len(expected):
-            raise BenchDataError(f"{path}, line {line}: the row has {len(row)} columns where {len(expected)} were expected")
-        for column, (word, name) in enumerate(zip(row, expected)):
-            values[index, column] = finite_number(word, f"{path}, line {line}, column {column + 1} ({name})")
+    values = np.array([row for _, row in rows])
 
     # Check the frequency and VDD of every step
     for (line, _), (found, supply) in zip(rows, values[:, [0, 2]]):

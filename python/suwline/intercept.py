@@ -1,14 +1,12 @@
 """Two-tone intercept of the delay line"""
 
 import math
-import re
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from suwline.admittance import NUMBER, BenchDataError
-from suwline.capacitance import finite_number
+from suwline.admittance import BenchDataError, read_table
 
 # Tones and their third-order products, Hz
 TONES_HZ = (5.95e9, 6.05e9)
@@ -63,7 +61,6 @@ CUBIC_SLOPE = 3.0
 
 # Columns of a run's data file
 COLUMNS = ["time", "v(drive)", "v(out)", "v(vtune)", "v(vdd)"]
-ROW = re.compile(rf"\s*{NUMBER.pattern}(?:\s+{NUMBER.pattern}){{{len(COLUMNS) - 1}}}\s*")
 
 
 def data_name(point, level):
@@ -96,40 +93,12 @@ def read_run(path):
     The file has a header naming the time, the open-circuit drive, OUT, VTUNE and VDD, then one row for
     each point of the linearized grid from START_S to STOP_S.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path}: no such file; the deck wrote no data for this run")
-    lines = [(number, line) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1) if line.strip()]
-    if not lines:
-        raise BenchDataError(f"{path}: the file is empty")
-
-    # Check the header
-    number, header = lines[0][0], lines[0][1].split()
-    if len(header) != len(COLUMNS):
-        raise BenchDataError(f"{path}, line {number}: the header has {len(header)} columns where {len(COLUMNS)} were expected "
-                             f"({', '.join(COLUMNS)})")
-    for column, (found, wanted) in enumerate(zip(header, COLUMNS), 1):
-        if found.lower() != wanted:
-            raise BenchDataError(f"{path}, line {number}, column {column}: the header names {found} where {wanted} was expected")
-
-    # Read the rows, word by word only where a row does not parse whole
-    rows = lines[1:]
+    rows = read_table(path, COLUMNS, ", ".join(COLUMNS), "the deck wrote no data for this run")
     if len(rows) != ROWS:
         raise BenchDataError(f"{path}: the file holds {len(rows)} data rows where {ROWS} were expected "
                              f"({STEP_S * 1e12:g} ps steps from {START_S * 1e9:g} to {STOP_S * 1e9:g} ns); "
                              "the run stopped early or ran another time grid")
-    for number, line in rows:
-        if not ROW.fullmatch(line):
-            words = line.split()
-            if len(words) != len(COLUMNS):
-                raise BenchDataError(f"{path}, line {number}: the row has {len(words)} columns where {len(COLUMNS)} were expected")
-            for column, (word, name) in enumerate(zip(words, COLUMNS), 1):
-                finite_number(word, f"{path}, line {number}, column {column} ({name})")
-    values = np.array([line.split() for _, line in rows], dtype=float)
-    bad = np.argwhere(~np.isfinite(values))
-    if bad.size:
-        row, column = bad[0]
-        raise BenchDataError(f"{path}, line {rows[row][0]}, column {column + 1} ({COLUMNS[column]}): the value is not finite")
+    values = np.array([row for _, row in rows])
 
     # Check the time grid
     expected = START_S + STEP_S * np.arange(ROWS)

@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from suwline.admittance import NOT_FINITE, NUMBER, BenchDataError
+from suwline.admittance import BenchDataError, read_table
 from suwline.codes import CODE_TABLE_PS
 
 # Fine ends, by their index in the data file names
@@ -69,43 +69,13 @@ class Response(NamedTuple):
 
 
 def read_response(path, sweep):
-    """The S-parameters of one state from the wrdata file of its sp run.
-
-    The deck writes it with wr_singlescale and wr_vecnames: a header naming the frequency and each
-    S-parameter twice (real and imaginary part), then one row for each point of the sweep.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path}: no such file; the deck wrote no data for this state")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1) if line.strip()]
-    if not lines:
-        raise BenchDataError(f"{path}: the file is empty")
-
-    # Check the header
-    number, header = lines[0]
-    if len(header) != len(COLUMNS):
-        raise BenchDataError(f"{path}, line {number}: the header has {len(header)} columns where {len(COLUMNS)} were expected "
-                             f"(the frequency, and the real and imaginary part of S11, S21, S12 and S22)")
-    for column, (found, wanted) in enumerate(zip(header, COLUMNS), 1):
-        if found.lower() != wanted:
-            raise BenchDataError(f"{path}, line {number}, column {column}: the header names {found} where {wanted} was expected")
-
-    # Read the rows
-    rows = lines[1:]
+    """The S-parameters of one state from the wrdata file of its sp run, one row for each point of the sweep."""
+    rows = read_table(path, COLUMNS, "the frequency, and the real and imaginary part of S11, S21, S12 and S22",
+                      "the deck wrote no data for this state")
     if len(rows) != sweep.points:
         raise BenchDataError(f"{path}: the file holds {len(rows)} data rows where {sweep.points} were expected "
                              f"({sweep.start:g} to {sweep.stop:g} Hz); the run stopped early or swept another grid")
-    values = np.empty((len(rows), len(COLUMNS)))
-    for index, (number, row) in enumerate(rows):
-        if len(row) != len(COLUMNS):
-            raise BenchDataError(f"{path}, line {number}: the row has {len(row)} columns where {len(COLUMNS)} were expected")
-        for column, (word, name) in enumerate(zip(row, COLUMNS)):
-            place = f"{path}, line {number}, column {column + 1} ({name})"
-            if word.lower().lstrip("+-") in NOT_FINITE:
-                raise BenchDataError(f"{place}: {word} is not a finite number; the simulation failed")
-            if not NUMBER.fullmatch(word):
-                raise BenchDataError(f"{place}: {word!r} is not a number")
-            values[index, column] = float(word)
+    values = np.array([row for _, row in rows])
 
     # Check the grid
     expected = sweep.frequencies

@@ -294,7 +294,7 @@ BREAKS = {
     "cut_row": (break_cut_row, "mim.data, line 2: the data row has 2 columns where 3 were expected"),
     "garbled": (put(1, 1, "garbled"), "mim.data, line 2, column 2 (i(vtop)): 'garbled' is not a number"),
     "nan": (put(1, 2, "-nan"), "mim.data, line 2, column 3 (i(vtop)): -nan is not a finite number"),
-    "overflow": (put(1, 2, "-1e999"), "is not finite; the simulation failed"),
+    "overflow": (put(1, 2, "-1e999"), "mim.data, line 2, column 3 (i(vtop)): -1e999 is not a finite number"),
     "header": (put(0, 1, "i(vbot)"), "mim.data, line 1, column 2: the header names i(vbot) where i(vtop) was expected"),
     "header_columns": (break_header_columns, "mim.data, line 1: the header has 4 columns where 3 were expected"),
     "frequency": (put(1, 0, "5.0e+09"), "mim.data: the run is at 5e+09 Hz, not 6e+09 Hz"),

@@ -452,7 +452,7 @@ BREAKS = {
     "header_only": (break_steps, "the file holds a header but no step"),
     "truncated": (break_last_step, "the file holds 24 steps where 25 were expected (0 V to VDD = 1.2 V in 50 mV steps, VDD last)"),
     "extra_step": (break_extra_step, "the file holds 26 steps where 25 were expected"),
-    "cut_row": (break_cut_row, "line 26: the row has 3 columns where 5 were expected"),
+    "cut_row": (break_cut_row, "line 26: the data row has 3 columns where 5 were expected"),
     "garbled": (put(5, 3, "9.9.1e-04"), "line 6, column 4 (i(vline)): '9.9.1e-04' is not a number"),
     "nan": (put(7, 4, "nan"), "line 8, column 5 (i(vline)): nan is not a finite number"),
     "overflow": (put(7, 4, "-1e999"), "line 8, column 5 (i(vline)): -1e999 is not a finite number"),
