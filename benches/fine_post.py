@@ -1,7 +1,6 @@
 """Fine bench post-script"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,11 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.sparam import FINE_SWEEP, delays_at, fine_figures, read_states  # noqa: E402
+from suwline.post import PostScript  # noqa: E402
 
 
-def fail(message):
-    print(f"fine_post: {message}", file=sys.stderr)
-    sys.exit(1)
+POST = PostScript("fine_post")
 
 
 def main():
@@ -25,23 +23,20 @@ def main():
     arguments = parser.parse_args()
 
     # Find the run folder
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("give the run folder, or set SIGNOFF_DIR")
-    print(f"fine_post: reading the sixteen states in {folder}", file=sys.stderr)
+    folder = POST.folder(arguments.folder)
+    POST.note(f"reading the sixteen states in {folder}")
 
     # Compute every figure before printing any
     try:
         delays = delays_at(read_states(folder, "fine", FINE_SWEEP))
         figures = fine_figures(delays)
     except BenchDataError as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Print the delays, then the figures
     for state, delay in delays.items():
-        print(f"fine_post: {state.label}: {delay:.3f} ps", file=sys.stderr)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+        POST.note(f"{state.label}: {delay:.3f} ps")
+    POST.print_figures(figures)
 
 
 if __name__ == "__main__":

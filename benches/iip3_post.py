@@ -1,7 +1,6 @@
 """IIP3 bench post-script"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -9,13 +8,12 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from suwline.admittance import NUMBER, BenchDataError  # noqa: E402
+from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.intercept import LEVELS_DBM, POINTS, iip3_figures, iip3_points  # noqa: E402
+from suwline.post import PostScript  # noqa: E402
 
 
-def fail(message):
-    print(f"iip3_post: {message}", file=sys.stderr)
-    sys.exit(1)
+POST = PostScript("iip3_post")
 
 
 def levels(values):
@@ -29,15 +27,10 @@ def main():
     arguments = parser.parse_args()
 
     # Find the run folder
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("give the run folder, or set SIGNOFF_DIR")
+    folder = POST.folder(arguments.folder)
 
     # Take VDD from signoff where it tells it
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if vdd is not None and not NUMBER.fullmatch(vdd.strip()):
-        fail(f"SIGNOFF_VDD is {vdd!r}, not a number")
-    vdd = float(vdd) if vdd is not None else None
+    vdd = POST.supply()
     print(f"iip3_post: reading {len(POINTS)} VTUNE points at {len(LEVELS_DBM)} levels in {folder}, "
           f"VDD {'from the data' if vdd is None else f'{vdd:g} V from signoff'}", file=sys.stderr)
 
@@ -46,18 +39,17 @@ def main():
         points = iip3_points(folder, vdd)
         figures = iip3_figures(points)
     except BenchDataError as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Print the levels at OUT, then the figures
-    print("iip3_post: dBm per tone; OUT at f1, f2, 2f1-f2 and 2f2-f1; intercepts from -20 and -10 dBm; IM3 slopes", file=sys.stderr)
+    POST.note("dBm per tone; OUT at f1, f2, 2f1-f2 and 2f2-f1; intercepts from -20 and -10 dBm; IM3 slopes")
     for point in points:
         for level, spectrum in point.spectra.items():
             print(f"iip3_post: VTUNE {point.tune:5.3f} V, in {spectrum.input_dbm[0]:7.2f}: "
                   f"out {levels(spectrum.fundamental_dbm + spectrum.product_dbm)}", file=sys.stderr)
         print(f"iip3_post: VTUNE {point.tune:5.3f} V: intercept {point.intercept_dbm:.2f} and {point.check_dbm:.2f} dBm, "
               f"slope {point.slope:.3f}, onset slope {point.onset_slope:.3f}", file=sys.stderr)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    POST.print_figures(figures)
 
 
 if __name__ == "__main__":

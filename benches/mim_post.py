@@ -1,7 +1,6 @@
 """MIM bench post-script"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.capacitance import mim_bench  # noqa: E402
+from suwline.post import PostScript  # noqa: E402
 
 # Data files and TOP sources of the decks, by cell
 BENCHES = {
@@ -19,9 +19,7 @@ BENCHES = {
 }
 
 
-def fail(message):
-    print(f"mim_post: {message}", file=sys.stderr)
-    sys.exit(1)
+POST = PostScript("mim_post")
 
 
 def main():
@@ -31,24 +29,19 @@ def main():
     arguments = parser.parse_args()
 
     # Find the data file
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("give the run folder, or set SIGNOFF_DIR")
+    folder = POST.folder(arguments.folder)
     name, sources = BENCHES[arguments.cell]
     path = Path(folder) / name
-    print(f"mim_post: reading {path}", file=sys.stderr)
+    POST.note(f"reading {path}")
 
     # Compute every half before printing any
     try:
         figures = mim_bench(path, sources)
     except (BenchDataError, OSError) as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Print the figures
-    for number, values in enumerate(figures, 1):
-        print(f"mim_post: {arguments.cell} half {number}", file=sys.stderr)
-        for key, value in values.items():
-            print(f"{key} = {value:.6g}")
+    POST.print_halves(arguments.cell, figures)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Sparam bench post-script"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,11 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.sparam import SPARAM_SWEEP, read_states, sparam_figures, write_touchstone  # noqa: E402
+from suwline.post import PostScript  # noqa: E402
 
 
-def fail(message):
-    print(f"sparam_post: {message}", file=sys.stderr)
-    sys.exit(1)
+POST = PostScript("sparam_post")
 
 
 def main():
@@ -27,17 +25,15 @@ def main():
     arguments = parser.parse_args()
 
     # Find the run folder
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("give the run folder, or set SIGNOFF_DIR")
-    print(f"sparam_post: reading the sixteen states in {folder}", file=sys.stderr)
+    folder = POST.folder(arguments.folder)
+    POST.note(f"reading the sixteen states in {folder}")
 
     # Compute every figure before printing any
     try:
         responses = read_states(folder, "sparam", SPARAM_SWEEP)
         figures = sparam_figures(responses)
     except BenchDataError as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Write the Touchstone files
     target = Path(arguments.touchstone or folder)
@@ -45,11 +41,10 @@ def main():
     for state, response in responses.items():
         write_touchstone(target / f"sparam_{state.code}_{state.end}.s2p", response,
                          f"suwline sparam bench, code {state.code} (B1 B2 B3), fine {state.end}")
-    print(f"sparam_post: wrote {len(responses)} Touchstone files in {target}", file=sys.stderr)
+    POST.note(f"wrote {len(responses)} Touchstone files in {target}")
 
     # Print the figures
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    POST.print_figures(figures)
 
 
 if __name__ == "__main__":

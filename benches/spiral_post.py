@@ -1,7 +1,6 @@
 """Spiral bench post-script"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.spiral_bench import Half, bench_figures  # noqa: E402
+from suwline.post import PostScript  # noqa: E402
 
 # Data files and source names of the decks
 BENCHES = {
@@ -19,9 +19,7 @@ BENCHES = {
 }
 
 
-def fail(message):
-    print(f"spiral_post: {message}", file=sys.stderr)
-    sys.exit(1)
+POST = PostScript("spiral_post")
 
 
 def main():
@@ -33,26 +31,21 @@ def main():
     arguments = parser.parse_args()
 
     # Find the data files and the layout
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("give the run folder, or set SIGNOFF_DIR")
+    folder = POST.folder(arguments.folder)
     name, q_name, halves = BENCHES[arguments.cell]
     path = Path(folder) / name
     q_path = Path(folder) / q_name
     gds_path = Path(arguments.gds or Path("build") / "gds" / f"{arguments.cell}.gds")
-    print(f"spiral_post: reading {path}, {q_path} and the spirals of {gds_path}", file=sys.stderr)
+    POST.note(f"reading {path}, {q_path} and the spirals of {gds_path}")
 
     # Compute every half before printing any
     try:
         figures = bench_figures(path, q_path, halves, gds_path, arguments.cell)
     except (BenchDataError, OSError) as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Print the figures
-    for number, values in enumerate(figures, 1):
-        print(f"spiral_post: {arguments.cell} half {number}", file=sys.stderr)
-        for key, value in values.items():
-            print(f"{key} = {value:.6g}")
+    POST.print_halves(arguments.cell, figures)
 
 
 if __name__ == "__main__":

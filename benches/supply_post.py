@@ -1,7 +1,6 @@
 """Supply bench post-script"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,11 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.supply import DOWN, NOMINAL, UP, read_supplies, supply_delays, supply_figures  # noqa: E402
+from suwline.post import PostScript  # noqa: E402
 
 
-def fail(message):
-    print(f"supply_post: {message}", file=sys.stderr)
-    sys.exit(1)
+POST = PostScript("supply_post")
 
 
 def main():
@@ -25,17 +23,15 @@ def main():
     arguments = parser.parse_args()
 
     # Find the run folder
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("give the run folder, or set SIGNOFF_DIR")
-    print(f"supply_post: reading the sixteen states at three supplies in {folder}", file=sys.stderr)
+    folder = POST.folder(arguments.folder)
+    POST.note(f"reading the sixteen states at three supplies in {folder}")
 
     # Compute every figure before printing any
     try:
         delays = supply_delays(read_supplies(folder))
         figures, worst = supply_figures(delays)
     except BenchDataError as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Print the delays and the largest shift, then the figures
     for state, delay in delays.items():
@@ -43,8 +39,7 @@ def main():
               f"{delay[UP] - delay[NOMINAL]:+.4f} ps at 10 % up", file=sys.stderr)
     print(f"supply_post: the largest shift, {worst.change:+.4f} ps, is in {worst.state.label} with {worst.step.label}",
           file=sys.stderr)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    POST.print_figures(figures)
 
 
 if __name__ == "__main__":

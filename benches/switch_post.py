@@ -1,7 +1,6 @@
 """Switch bench post-script"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from suwline.admittance import BenchDataError, Half, bench_figures  # noqa: E402
+from suwline.post import PostScript  # noqa: E402
 
 
 # Sources of one half, as the decks name them
@@ -25,9 +25,7 @@ BENCHES = {
 }
 
 
-def fail(message):
-    print(f"switch_post: {message}", file=sys.stderr)
-    sys.exit(1)
+POST = PostScript("switch_post")
 
 
 def main():
@@ -37,25 +35,20 @@ def main():
     arguments = parser.parse_args()
 
     # Find the data files
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("give the run folder, or set SIGNOFF_DIR")
+    folder = POST.folder(arguments.folder)
     name, gate_name, halves = BENCHES[arguments.cell]
     path = Path(folder) / name
     gate_path = Path(folder) / gate_name
-    print(f"switch_post: reading {path} and {gate_path}", file=sys.stderr)
+    POST.note(f"reading {path} and {gate_path}")
 
     # Compute every half before printing any
     try:
         figures = bench_figures(path, gate_path, halves)
     except (BenchDataError, OSError) as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Print the figures
-    for number, values in enumerate(figures, 1):
-        print(f"switch_post: {arguments.cell} half {number}", file=sys.stderr)
-        for key, value in values.items():
-            print(f"{key} = {value:.6g}")
+    POST.print_halves(arguments.cell, figures)
 
 
 if __name__ == "__main__":

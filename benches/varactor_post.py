@@ -1,7 +1,6 @@
 """Varactor bench post-script"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -9,8 +8,9 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from suwline.admittance import NUMBER, BenchDataError  # noqa: E402
+from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.capacitance import varactor_bench  # noqa: E402
+from suwline.post import PostScript  # noqa: E402
 
 # Data files and LINE sources of the decks, by cell
 BENCHES = {
@@ -19,9 +19,7 @@ BENCHES = {
 }
 
 
-def fail(message):
-    print(f"varactor_post: {message}", file=sys.stderr)
-    sys.exit(1)
+POST = PostScript("varactor_post")
 
 
 def main():
@@ -33,30 +31,22 @@ def main():
     arguments = parser.parse_args()
 
     # Find the data file
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("give the run folder, or set SIGNOFF_DIR")
+    folder = POST.folder(arguments.folder)
     name, sources = BENCHES[arguments.cell]
     path = Path(folder) / name
 
     # Take VDD from signoff where it tells it, and otherwise from the data file alone
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if vdd is not None and not NUMBER.fullmatch(vdd.strip()):
-        fail(f"SIGNOFF_VDD is {vdd!r}, not a number")
-    vdd = float(vdd) if vdd is not None else None
-    print(f"varactor_post: reading {path}, VDD {'from the data' if vdd is None else f'{vdd:g} V from signoff'}", file=sys.stderr)
+    vdd = POST.supply()
+    POST.note(f"reading {path}, VDD {'from the data' if vdd is None else f'{vdd:g} V from signoff'}")
 
     # Compute every half before printing any
     try:
         figures = varactor_bench(path, sources, vdd)
     except (BenchDataError, OSError) as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Print the figures
-    for number, values in enumerate(figures, 1):
-        print(f"varactor_post: {arguments.cell} half {number}", file=sys.stderr)
-        for key, value in values.items():
-            print(f"{key} = {value:.6g}")
+    POST.print_halves(arguments.cell, figures)
 
 
 if __name__ == "__main__":

@@ -66,3 +66,68 @@ def place(folder, files):
     for name, data in files:
         if data:
             shutil.copy(CASES / data, folder / name)
+
+
+# Damage to an S-parameter data file, each kind with the words that its refusal must hold
+
+def rewrite(path, change):
+    lines = path.read_text().splitlines()
+    change(lines)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def replace_word(path, column, word):
+    """Put word in a column of the second data row."""
+    def replace(lines):
+        words = lines[2].split()
+        words[column] = word(words[column]) if callable(word) else word
+        lines[2] = " ".join(words)
+    rewrite(path, replace)
+
+
+def break_missing(path):
+    path.unlink()
+
+
+def break_empty(path):
+    path.write_text("")
+
+
+def break_truncated(path):
+    rewrite(path, lambda lines: lines.pop())
+
+
+def break_cut_row(path):
+    def cut(lines):
+        lines[-1] = " ".join(lines[-1].split()[:5])
+    rewrite(path, cut)
+
+
+def break_garbled(path):
+    replace_word(path, 3, "9.99.1e-01")
+
+
+def break_nan(path):
+    replace_word(path, 4, "nan")
+
+
+def break_header(path):
+    def rename(lines):
+        lines[0] = lines[0].replace("s_2_1", "s_x_1", 1)
+    rewrite(path, rename)
+
+
+def break_grid(path):
+    replace_word(path, 0, lambda word: f"{float(word) * 1.001:.8e}")
+
+
+SPARAM_BREAKS = {
+    "missing": (break_missing, "no such file"),
+    "empty": (break_empty, "the file is empty"),
+    "truncated": (break_truncated, "data rows where"),
+    "cut_row": (break_cut_row, "columns where"),
+    "garbled": (break_garbled, "is not a number"),
+    "nan": (break_nan, "not a finite number"),
+    "header": (break_header, "the header names"),
+    "grid": (break_grid, "was expected"),
+}

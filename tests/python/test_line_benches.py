@@ -28,7 +28,7 @@ from suwline.sparam import (FINE_SWEEP, SPARAM_SWEEP, STATES, Response, State, c
                             delays_at, fine_figures, fine_ranges, group_delay, largest_step, read_states,
                             sparam_figures, write_touchstone)
 
-from bench_runs import CASES, printed_figures, run_deck, tool  # noqa: E402
+from bench_runs import CASES, SPARAM_BREAKS, printed_figures, run_deck, tool  # noqa: E402
 
 SPARAM_FIGURES = ("range_ps", "variation_pct", "s11_db", "s22_db", "spread_db", "code_error_ps", "loss_db")
 FINE_FIGURES = ("margin_ps", "fine_range_ps", "step_ps")
@@ -296,66 +296,7 @@ def test_touchstone_files(base):
 
 
 # Broken data files, each refused with an error and no figure
-
-def break_missing(path):
-    path.unlink()
-
-
-def break_empty(path):
-    path.write_text("")
-
-
-def break_truncated(path):
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-1]) + "\n")
-
-
-def break_cut_row(path):
-    lines = path.read_text().splitlines()
-    lines[-1] = " ".join(lines[-1].split()[:5])
-    path.write_text("\n".join(lines) + "\n")
-
-
-def break_garbled(path):
-    lines = path.read_text().splitlines()
-    words = lines[2].split()
-    words[3] = "9.99.1e-01"
-    lines[2] = " ".join(words)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def break_nan(path):
-    lines = path.read_text().splitlines()
-    words = lines[2].split()
-    words[4] = "nan"
-    lines[2] = " ".join(words)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def break_header(path):
-    lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace("s_2_1", "s_x_1", 1)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def break_grid(path):
-    lines = path.read_text().splitlines()
-    words = lines[2].split()
-    words[0] = f"{float(words[0]) * 1.001:.8e}"
-    lines[2] = " ".join(words)
-    path.write_text("\n".join(lines) + "\n")
-
-
-BREAKS = {
-    "missing": (break_missing, "no such file"),
-    "empty": (break_empty, "the file is empty"),
-    "truncated": (break_truncated, "data rows where"),
-    "cut_row": (break_cut_row, "columns where"),
-    "garbled": (break_garbled, "is not a number"),
-    "nan": (break_nan, "not a finite number"),
-    "header": (break_header, "the header names"),
-    "grid": (break_grid, "was expected"),
-}
+BREAKS = SPARAM_BREAKS
 
 
 @pytest.mark.parametrize("bench", ["sparam", "fine"])

@@ -24,7 +24,7 @@ from suwline.sparam import STATES, State  # noqa: E402
 from suwline.supply import (DECK_ORDER, DOWN, NOMINAL, STEPS, SUPPLIES, UP, data_name, read_supplies,  # noqa: E402
                             supply_delays, supply_figures)
 
-from bench_runs import CASES, printed_figures, run_deck, tool  # noqa: E402
+from bench_runs import CASES, SPARAM_BREAKS, printed_figures, run_deck, tool  # noqa: E402
 
 FIGURES = ("shift_ps", "shift_down_ps", "shift_up_ps")
 
@@ -203,67 +203,7 @@ def test_plain_ladder(base):
 
 
 # Broken data files, each refused with an error and no figure
-
-def break_missing(path):
-    path.unlink()
-
-
-def break_empty(path):
-    path.write_text("")
-
-
-def rewrite(path, change):
-    lines = path.read_text().splitlines()
-    change(lines)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def break_truncated(path):
-    rewrite(path, lambda lines: lines.pop())
-
-
-def break_cut_row(path):
-    def cut(lines):
-        lines[-1] = " ".join(lines[-1].split()[:5])
-    rewrite(path, cut)
-
-
-def replace_word(path, column, word):
-    def replace(lines):
-        words = lines[2].split()
-        words[column] = word
-        lines[2] = " ".join(words)
-    rewrite(path, replace)
-
-
-def break_garbled(path):
-    replace_word(path, 3, "9.99.1e-01")
-
-
-def break_nan(path):
-    replace_word(path, 4, "nan")
-
-
-def break_header(path):
-    def rename(lines):
-        lines[0] = lines[0].replace("s_2_1", "s_x_1", 1)
-    rewrite(path, rename)
-
-
-def break_grid(path):
-    replace_word(path, 0, "6.006000000e+09")
-
-
-BREAKS = {
-    "missing": (break_missing, "no such file"),
-    "empty": (break_empty, "the file is empty"),
-    "truncated": (break_truncated, "data rows where"),
-    "cut_row": (break_cut_row, "columns where"),
-    "garbled": (break_garbled, "is not a number"),
-    "nan": (break_nan, "not a finite number"),
-    "header": (break_header, "the header names"),
-    "grid": (break_grid, "was expected"),
-}
+BREAKS = SPARAM_BREAKS
 
 
 @pytest.mark.parametrize("supply", SUPPLIES, ids=lambda supply: supply.name)
