@@ -15,6 +15,7 @@ pub enum Layer {
     PSd,
     SalBlock,
     ExtBlock,
+    PolyRes,
     Metal1,
     Via1,
     Metal2,
@@ -36,13 +37,14 @@ pub enum Layer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 24] = [
+    pub const ALL: [Layer; 25] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
         Layer::PSd,
         Layer::SalBlock,
         Layer::ExtBlock,
+        Layer::PolyRes,
         Layer::Metal1,
         Layer::Via1,
         Layer::Metal2,
@@ -72,6 +74,7 @@ impl Layer {
             Layer::PSd => "pSD",
             Layer::SalBlock => "SalBlock",
             Layer::ExtBlock => "EXTBlock",
+            Layer::PolyRes => "PolyRes",
             Layer::Metal1 => "Metal1",
             Layer::Via1 => "Via1",
             Layer::Metal2 => "Metal2",
@@ -102,6 +105,7 @@ impl Layer {
             Layer::PSd => 14,
             Layer::SalBlock => 28,
             Layer::ExtBlock => 111,
+            Layer::PolyRes => 128,
             Layer::Metal1 => 8,
             Layer::Via1 => 19,
             Layer::Metal2 => 10,

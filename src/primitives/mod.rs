@@ -4,6 +4,7 @@ pub mod gate_driver;
 pub mod guard_ring;
 pub mod mim;
 pub mod pair;
+pub mod rppd;
 pub mod shield;
 pub mod spiral;
 pub mod switch;

@@ -2,6 +2,7 @@
 
 use crate::cell::{Cell, Direction, Port, PortUse, Subcircuit};
 use crate::geometry::{Rect, cut_row};
+use crate::primitives::rppd::Rppd;
 use crate::primitives::{ParameterError, within};
 use crate::spice::microns;
 use crate::tech::*;
@@ -38,9 +39,6 @@ const STRIP_METAL: Nm = 2 * V1_A.value + V1_B.value + 2 * V1_C1.value;
 /// Square pad of Metal1 over a single contact, large enough for M1.d.
 const PAD: Nm = 300;
 
-/// Head of the resistor: SalBlock to contact, the contact, and its GatPoly enclosure.
-const RESISTOR_HEAD: Nm = RPPD_C.value + CNT_A.value + CNT_D.value;
-
 /// Parameters of the switch.
 #[derive(Debug, Clone, PartialEq, Eq, Hash)]
 pub struct Switch {
@@ -65,7 +63,7 @@ impl Default for Switch {
 /// Positions worked out from the parameters, shared by the schematic and the layout.
 struct Plan {
     finger_width: Nm,
-    resistor_length: Nm,
+    resistor: Rppd,
 }
 
 impl Switch {
@@ -97,7 +95,7 @@ impl Switch {
         }
         Ok(Plan {
             finger_width,
-            resistor_length: resistor_length(self.gate_ohm as f64, RESISTOR_WIDTH),
+            resistor: Rppd::for_ohm(self.gate_ohm as f64, RESISTOR_WIDTH),
         })
     }
 
@@ -129,8 +127,8 @@ impl Switch {
     }
 
     fn schematic(&self, plan: &Plan) -> Subcircuit {
-        let resistance = resistor_ohm(plan.resistor_length, RESISTOR_WIDTH, RPPD_SHEET_OHM);
-        let lowest = resistor_ohm(plan.resistor_length, RESISTOR_WIDTH, RPPD_SHEET_BCS_OHM);
+        let resistance = plan.resistor.ohm(RPPD_SHEET_OHM);
+        let lowest = plan.resistor.ohm(RPPD_SHEET_BCS_OHM);
         Subcircuit {
             name: CELL.to_string(),
             ports: Switch::ports().into_iter().map(|port| port.name).collect(),
@@ -160,11 +158,7 @@ impl Switch {
                     microns(LENGTH),
                     self.fingers
                 ),
-                format!(
-                    "XR1 CTRL GATE VSS rppd w={} l={}",
-                    microns(RESISTOR_WIDTH),
-                    microns(plan.resistor_length)
-                ),
+                plan.resistor.instance("XR1", "CTRL", "GATE", "VSS"),
             ],
         }
     }
@@ -294,38 +288,12 @@ impl Switch {
         }
 
         // Gate resistor below the B bus, its gate end under the gate contact
-        let poly_length = plan.resistor_length + 2 * RESISTOR_HEAD;
-        let resistor_top = b_bus.y0 - BUS_GAP;
-        let resistor_x0 = gate_contact.x0 - CNT_D.value;
-        let resistor = Rect::new(
-            resistor_x0,
-            resistor_top - RESISTOR_WIDTH,
-            resistor_x0 + poly_length,
-            resistor_top,
+        let resistor = plan.resistor.draw(
+            cell,
+            gate_contact.x0 - CNT_D.value,
+            b_bus.y0 - BUS_GAP - RESISTOR_WIDTH,
         );
-        cell.add(Layer::GatPoly, resistor);
-        let implant = resistor.grown(RPPD_B.value.max(RPPD_D.value));
-        cell.add(Layer::PSd, implant);
-        cell.add(Layer::ExtBlock, implant);
-        cell.add(
-            Layer::SalBlock,
-            Rect::new(
-                resistor.x0 + RESISTOR_HEAD,
-                resistor.y0 - SAL_C.value,
-                resistor.x1 - RESISTOR_HEAD,
-                resistor.y1 + SAL_C.value,
-            ),
-        );
-        let contact_y = resistor.centre_y() - CNT_A.value / 2;
-        let left_contact = Rect::new(
-            resistor.x0 + CNT_D.value,
-            contact_y,
-            resistor.x0 + CNT_D.value + CNT_A.value,
-            contact_y + CNT_A.value,
-        );
-        let right_contact = left_contact.translated(poly_length - 2 * CNT_D.value - CNT_A.value, 0);
-        cell.add(Layer::Cont, left_contact);
-        cell.add(Layer::Cont, right_contact);
+        let [left_contact, right_contact] = resistor.contacts;
         let right_pad = Rect::centred(right_contact.centre_x(), right_contact.centre_y(), PAD, PAD);
         cell.add_pin("CTRL", Layer::Metal1, right_pad);
 
@@ -395,21 +363,6 @@ pub fn draw_ring(cell: &mut Cell, inner: Rect) {
 pub fn bus_ohm(length: Nm, width: Nm) -> f64 {
     let sheet = METAL_THIN_SHEET_OHM / 2.0;
     sheet * length as f64 / (12.0 * width as f64)
-}
-
-/// Body length of an rppd resistor of the given resistance at the typical sheet resistance.
-pub fn resistor_length(ohm: f64, width: Nm) -> Nm {
-    let width_m = width as f64 * 1e-9;
-    let heads = 2.0 * RPPD_HEAD_OHM_M / width_m;
-    let squares = (ohm - heads) / RPPD_SHEET_OHM;
-    crate::tech::snap_up((squares * (width_m + RPPD_WIDTH_BIAS_M) * 1e9).round() as Nm)
-}
-
-/// Resistance of an rppd body of the given length and width at a sheet resistance.
-pub fn resistor_ohm(length: Nm, width: Nm, sheet_ohm: f64) -> f64 {
-    let width_m = width as f64 * 1e-9;
-    sheet_ohm * (length as f64 * 1e-9) / (width_m + RPPD_WIDTH_BIAS_M)
-        + 2.0 * RPPD_HEAD_OHM_M / width_m
 }
 
 #[cfg(test)]
@@ -493,22 +446,6 @@ mod tests {
         refused(with_gate(50_001), "gate_ohm");
         drawn(with_gate(10_000));
         drawn(with_gate(50_000));
-    }
-
-    #[test]
-    fn gate_resistor_holds_ten_kilohm_at_the_low_corner() {
-        let length = resistor_length(12_000.0, RESISTOR_WIDTH);
-        let typical = resistor_ohm(length, RESISTOR_WIDTH, RPPD_SHEET_OHM);
-        assert!((typical - 12_000.0).abs() < 10.0, "typical {typical}");
-        assert!(resistor_ohm(length, RESISTOR_WIDTH, RPPD_SHEET_BCS_OHM) >= 10_000.0);
-    }
-
-    #[test]
-    fn gate_resistor_matches_a_hand_sum() {
-        // 40 squares of 260 ohm plus two heads of 35e-6/0.5e-6 = 70 ohm
-        let ohm = resistor_ohm(20_060, 500, 260.0);
-        let hand = 260.0 * 20.060 / 0.506 + 140.0;
-        assert!((ohm - hand).abs() < 1e-6 * hand, "{ohm} against {hand}");
     }
 
     #[test]
