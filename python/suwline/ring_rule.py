@@ -11,9 +11,11 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "pSD": (14, 0),
+    "SalBlock": (28, 0),
     "IND": (27, 0),
     "MIM": (36, 0),
     "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "Metal3": (30, 0),
@@ -30,13 +32,14 @@ SHIELD = "Metal1,Metal2,Metal3,Metal4,Metal5"
 
 # Items that a ring must enclose, each the AND of its layers
 #
-# The kit's LVS (res_derivations.lvs) takes rppd as GatPoly under PolyRes (128/0) AND EXTBlock AND pSD AND
-# SalBlock (28/0), without nSD. Take GatPoly AND EXTBlock AND pSD instead: src/primitives/switch.rs draws no
-# PolyRes, and SalBlock covers only the body, so either layer would drop the switch's gate resistors or
-# their contact heads. Every rppd the kit recognises is still taken.
+# An rppd resistor is its body, as the kit's KLayout LVS deck defines it in its resistor derivations (POLY,
+# rppd): PolyRes AND EXTBlock AND pSD AND SalBlock, the deck also taking out nSD, which no generator here
+# draws. Follow the deck, so that every resistor that the kit's LVS sees is an item and a poly wire under the
+# same implants is not. The deck also asks that the body touch GatPoly; a body without it is counted anyway,
+# which can only add an item.
 ITEMS = (
     ("MOS gate", ("GatPoly", "Activ")),
-    ("rppd resistor", ("GatPoly", "EXTBlock", "pSD")),
+    ("rppd resistor", ("PolyRes", "EXTBlock", "pSD", "SalBlock")),
     ("MIM", ("MIM",)),
     ("spiral", ("IND",)),
 )

@@ -35,6 +35,7 @@ def figures(done):
 # the bottom and top sides across the full width, the left and right sides between them. Activ carries
 # pSD grown by 0.3 um, and the five shield metals lie on the same sides.
 ACTIV, GATPOLY, PSD, IND, MIM, EXTBLOCK = (1, 0), (5, 0), (14, 0), (27, 0), (36, 0), (111, 0)
+SALBLOCK, POLYRES = (28, 0), (128, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
 INNER, WIDTH = 40.0, 2.0
 SIDES = [(-WIDTH, -WIDTH, INNER + WIDTH, 0), (-WIDTH, INNER, INNER + WIDTH, INNER + WIDTH),
@@ -44,16 +45,29 @@ SIDES = [(-WIDTH, -WIDTH, INNER + WIDTH, 0), (-WIDTH, INNER, INNER + WIDTH, INNE
 CUT = [(-WIDTH, -WIDTH, 19.5, 0), (20.5, -WIDTH, INNER + WIDTH, 0), *SIDES[1:]]
 CORNER = [SIDES[0], (-WIDTH, INNER, INNER, INNER + WIDTH), SIDES[2], (INNER, 0, INNER + WIDTH, INNER - 1)]
 
-# One item of each kind, in a subcell: a MOS gate, an rppd resistor with its heads, a MIM and a spiral marker
+# One item of each kind, in a subcell: a MOS gate, an rppd resistor with its heads and its body on PolyRes
+# between them, a MIM and a spiral marker
+def resistor(x, y, marked=True):
+    """An rppd 10 um long with its poly's lower left corner at (x, y); without PolyRes unless marked."""
+    shapes = [(GATPOLY, (x, y, x + 10, y + 0.5)), (EXTBLOCK, (x - 0.3, y - 0.3, x + 10.3, y + 0.8)),
+              (PSD, (x - 0.3, y - 0.3, x + 10.3, y + 0.8)), (SALBLOCK, (x + 1, y - 0.2, x + 9, y + 0.7))]
+    return shapes + [(POLYRES, (x + 1, y, x + 9, y + 0.5))] if marked else shapes
+
+
 DEVICES = [
     (ACTIV, (4, 4, 10, 8)), (GATPOLY, (6.8, 3.5, 7.2, 8.5)),
-    (GATPOLY, (4, 12, 14, 12.5)), (EXTBLOCK, (3.7, 11.7, 14.3, 12.8)), (PSD, (3.7, 11.7, 14.3, 12.8)),
+    *resistor(4, 12),
     (MIM, (16, 4, 26, 14)),
     (IND, (4, 18, 36, 36)),
 ]
 
 # A MOS gate at (52, 22) um, right of the ring
 STRAY_GATE = [(ACTIV, (50, 20, 54, 24)), (GATPOLY, (51.8, 19.5, 52.2, 24.5))]
+
+# A resistor right of the ring, its body centred at (55, 22.25) um, and the same poly without PolyRes, which
+# the kit's LVS deck reads as a poly wire
+STRAY_RESISTOR = resistor(50, 22)
+STRAY_WIRE = resistor(50, 22, marked=False)
 
 
 def ring(shift=0.0, drop=(), changed=None):
@@ -113,6 +127,13 @@ CASES = {
                        dict(items=5, guard_loops=1, shield_loops=1, outside=1, rings=1),
                        ["guard ring: 1 loop, 1 item outside: MOS gate at (52.0, 22.0) um",
                         "ring rule: fail: 1 item outside the guard ring; 1 item outside the shield ring"]),
+    "resistor_outside": (lambda path: draw(path, ring() + STRAY_RESISTOR), [], 1,
+                         dict(items=5, guard_loops=1, shield_loops=1, outside=1, rings=1),
+                         ["guard ring: 1 loop, 1 item outside: rppd resistor at (55.0, 22.2) um",
+                          "ring rule: fail: 1 item outside the guard ring; 1 item outside the shield ring"]),
+    "wire_outside": (lambda path: draw(path, ring() + STRAY_WIRE), [], 0,
+                     dict(items=4, guard_loops=1, shield_loops=1, outside=0, rings=1),
+                     ["ring rule: pass"]),
     "two_rings_apart": (lambda path: draw(path, ring() + ring(60), devices=(0, 60)), [], 1,
                         dict(items=8, guard_loops=1, shield_loops=1, outside=4, rings=1),
                         ["ring rule: fail: 4 items outside the guard ring; 4 items outside the shield ring"]),
