@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table answers the findings of the plan's design review, those of its second and third rounds, the cases of its second reading and the spiral model's finding. Each row names the test or run that answers it and its state. A row stays "not built yet" until the part that answers it exists, and the pending list in ``signoff/pending`` carries the same part.
+This table answers the findings of the plan's design review, those of its second, third and fourth rounds, the cases of its second reading and the spiral model's finding. Each row names the test or run that answers it and its state. A row stays "not built yet" until the part that answers it exists, and the pending list in ``signoff/pending`` carries the same part.
 
 Findings of the design review
 -----------------------------
@@ -110,6 +110,46 @@ Findings of the third round
      - Minor findings
      - The junction is sized with the off switch's A-to-B capacitance grounded: 145.0 fF of budget and 195.0 fF with the spiral ends and routes, 487.6 pH at 6 GHz (``test_junction_by_hand``). The chosen candidate has 34 spirals (study/line.toml [chosen]). With route resistance in the study the S21 spread at slow_hot reads 2.53 dB, 0.47 dB inside its row, after the delay arms took a 12 um trace. The bits' own rows at a bound from the budget come with the bits.
      - Answered by the study, except the bits' rows (``ttd:*``)
+
+Findings of the fourth round
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 45 25
+
+   * - No.
+     - Finding
+     - Test or run that answers it
+     - State
+   * - V0
+     - The kit's KLayout LVS deck does not see the switch's rppd
+     - Failing case: the deck extracted the switch as ``M A CTRL B VSS sg13_lv_nmos W=150u``, its gate resistor a poly wire, because the body carried no PolyRes. Every rppd is now drawn by ``Rppd::draw`` (``src/primitives/rppd.rs``) with its body on PolyRes. The deck, run outside CI in its extraction mode, reads the switch as the transistor and ``rppd w=0.5u l=23.085u`` from CTRL to the gate, and its pair as two of each (doc/primitives.rst, The rppd resistor). ``tests/python/test_rppd_layers.py`` holds PolyRes equal to every resistor body in every built cell and fails on copies without it. ``signoff run signoff/primitives.toml`` passed with the switch's rows unchanged. The ring rule takes an rppd as the deck defines it. The bits' and the fine cell's LVS through the deck come with those cells.
+     - Answered for the switch and its pair; the bits and the fine cell are not built yet (``ttd:*``)
+   * - V1
+     - The iip3 short form alone passed the CI budget
+     - The short form with one tone level, tones 500 MHz apart and three VTUNE points comes with the line's mismatch, pulse and intercept benches, timed on a clean clone.
+     - Not built yet (``ttd:*``)
+   * - V2
+     - The switch-short range miss would keep any release run from passing
+     - The release is cut when its only open rows are rows out of reach, each named in the release notes. The [[fault]] entries on the extracted line come with the line.
+     - Not built yet (``ttd:*``)
+   * - V3
+     - The calibration table had no bench behind it
+     - The fine sweep bench and the table's generator with its tests come with the datasheet.
+     - Not built yet (``ttd:*``)
+   * - V4
+     - The third spread lever broke the reflection budget
+     - Any equaliser is a matched loss and is recorded with S11, S22 and spread at three corners. The bits' rows at bounds from the budgets come with the bits.
+     - Not built yet (``ttd:*``)
+   * - V5
+     - Committed Touchstone files would go stale unseen
+     - ``make datasheet`` writes them into build/touchstone from a named run, with a test that reads one back against the bench's group delay. It comes with the datasheet.
+     - Not built yet (``ttd:*``)
+   * - V6
+     - Minor findings
+     - The plan's text on the fine section's reflection and the junction's 9.3 ps delay is corrected. The datasheet's generator copies each run's values into a folder of its own, and comes with the datasheet.
+     - Not built yet (``ttd:*``)
 
 The spiral model's finding
 --------------------------

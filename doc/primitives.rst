@@ -59,6 +59,46 @@ A first layout stacked Metal2 over every Metal1 strip and reached each bus throu
 
 The gate bus joins the fingers below the active area and is contacted once, at its left end. The rppd resistor lies below the B bus, 0.5 um wide, with its gate end under the gate contact and its CTRL end at the right. It is 12.0 kohm at the typical sheet resistance and 10.8 kohm at res_bcs, both at 27 C. The p+ ring clears every inner shape by 0.4 um, which holds the Activ, pSD and EXTBlock spacings to the switch and the resistor.
 
+The rppd resistor
+~~~~~~~~~~~~~~~~~
+
+Every rppd resistor of the library is drawn by one function, ``Rppd::draw`` in ``src/primitives/rppd.rs``. The switch's gate resistor uses it now, and the trombone bits' junction shunts and the fine cell's feed will use it too. It draws the resistor along x as one GatPoly bar, a body between two heads, with these layers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Where
+     - Why
+   * - GatPoly
+     - the body and both heads
+     - the poly itself
+   * - PolyRes (128/0)
+     - the body alone
+     - the kit's LVS deck finds the resistor on it and measures its length and width there
+   * - SalBlock
+     - the body's length, 0.2 um past its sides
+     - keeps the body unsalicided, and its ends set the body's length
+   * - pSD and EXTBlock
+     - the whole poly, 0.18 um past it
+     - the p+ implant of rppd
+   * - Cont
+     - one contact in each head, 0.2 um from the SalBlock
+     - the two terminals
+
+The kit's KLayout LVS deck defines the body in its resistor derivations, under POLY and rppd, as PolyRes AND EXTBlock AND pSD AND SalBlock, without nSD, and takes the heads as the GatPoly that touches the body. Magic's GDS input rules for the kit take a body where PolyRes or GatPoly lies under EXTBlock, SalBlock and pSD, so signoff's own LVS of the switch passed without PolyRes. The kit's deck then read the switch as one device, ``M A CTRL B VSS sg13_lv_nmos W=150u``, with the resistor as a poly wire. signoff sends every cell that holds a spiral to that deck, so the trombone bits and the fine cell would have failed LVS, and a lab that runs the kit's LVS on its tile would have found the switch wrong. The body now lies on PolyRes, the layer on which the kit's own rppd cell draws its body, and stays on GatPoly as well. PolyRes covers the body alone, because the deck measures the resistor on it, and PolyRes over a head would lengthen it.
+
+The deck was run once outside CI on the built switch and its pair, in the extraction mode that signoff uses for a spiral's cell, as in the command below, which writes the extracted netlist to TARGET. No comparison was run, and the extracted netlists were read against the schematics::
+
+   klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs -rd input=build/gds/switch.gds \
+       -rd topcell=switch -rd target_netlist=TARGET -rd report=REPORT -rd run_mode=flat -rd net_only=true
+
+For the switch it extracted ``M A $2 B VSS sg13_lv_nmos L=0.13u W=150u`` and ``R $2 CTRL VSS rppd w=0.5u l=23.085u``, the schematic's two devices at the schematic's sizes with the gate on the inner net. The pair gave the same two devices for each half. The same command on the switch as it was drawn before, without PolyRes, extracted the transistor alone, with its gate on CTRL.
+
+``tests/python/test_rppd_layers.py`` reads every built GDS and holds PolyRes equal to the resistor bodies, GatPoly AND SalBlock, in each cell: one body in the switch, two in its pair and none elsewhere. Copies of the switch and its pair without PolyRes, with PolyRes over the heads too, and with PolyRes dropped from one half of the pair each fail it, and a missing or garbled GDS and a missing cell fail it as well.
+
+The switch's drawn shapes did not move, and its SPICE and LEF views are unchanged. ``signoff run signoff/primitives.toml`` passed, and gave the switch and its pair the same figures as the run before the change to the last digit of ``spec/values.csv``, except three readings of side B of the pair, which moved by 0.0001 fF.
+
 Figures
 ~~~~~~~
 
@@ -1291,9 +1331,9 @@ The pair places two rings side by side on one shared side. Its only port is VSS.
 The ring rule
 ~~~~~~~~~~~~~
 
-No check of signoff sees a cut ring, because a cut guard ring is still a clean substrate tap. The project's own ring rule, ``python -m suwline.ring_rule GDS CELL [--rings N] [--shield METALS]`` (``python/suwline/ring_rule.py``), reads the cell with its subcells, merges Activ AND pSD into the guard ring and the AND of the shield metals into the shield ring, and takes each ring as its merged polygon with the largest extent. A ring passes when it has exactly N closed loops, one unless you give ``--rings``, and every MOS gate, rppd resistor, MIM capacitor and spiral of the cell lies inside one of them. It prints one line for each ring with its loops and what lies outside, the figures ``items``, ``guard_loops``, ``shield_loops``, ``outside`` and ``rings``, and a last line that says pass or fail. A missing or unreadable layout, a missing cell or an unknown shield metal stops it with exit code 2.
+No check of signoff sees a cut ring, because a cut guard ring is still a clean substrate tap. The project's own ring rule, ``python -m suwline.ring_rule GDS CELL [--rings N] [--shield METALS]`` (``python/suwline/ring_rule.py``), reads the cell with its subcells, merges Activ AND pSD into the guard ring and the AND of the shield metals into the shield ring, and takes each ring as its merged polygon with the largest extent. A ring passes when it has exactly N closed loops, one unless you give ``--rings``, and every MOS gate, rppd resistor, MIM capacitor and spiral of the cell lies inside one of them. An rppd resistor is its body as the kit's LVS deck defines it, PolyRes AND EXTBlock AND pSD AND SalBlock (The rppd resistor, above), so a poly wire under the same implants is no item. It prints one line for each ring with its loops and what lies outside, the figures ``items``, ``guard_loops``, ``shield_loops``, ``outside`` and ``rings``, and a last line that says pass or fail. A missing or unreadable layout, a missing cell or an unknown shield metal stops it with exit code 2.
 
-``tests/python/test_ring_rule.py`` draws small rings and holds the rule to them: an intact ring around a gate, a resistor, a MIM and a spiral passes, and a ring cut by one segment, a gap at a corner, a missing pSD or shield metal, a device outside the ring, two separate rings, two rings sharing a side without ``--rings 2``, and missing or garbled inputs each fail with their reason.
+``tests/python/test_ring_rule.py`` draws small rings and holds the rule to them: an intact ring around a gate, a resistor, a MIM and a spiral passes, and so does a ring with a poly wire under rppd implants but without PolyRes outside it. A ring cut by one segment, a gap at a corner, a missing pSD or shield metal, a gate or a resistor outside the ring, two separate rings, two rings sharing a side without ``--rings 2``, and missing or garbled inputs each fail with their reason.
 
 Figures
 ~~~~~~~
