@@ -172,6 +172,15 @@ impl Cell {
         }
     }
 
+    /// Rectangles drawn on a layer, in drawing order, without the marks of a device's pins.
+    pub fn drawn_on(&self, layer: Layer) -> Vec<Rect> {
+        self.shapes
+            .iter()
+            .filter(|shape| shape.layer == layer && shape.purpose == crate::tech::purpose::DRAWING)
+            .map(|shape| shape.rect)
+            .collect()
+    }
+
     /// Bounding box of every shape.
     pub fn bounds(&self) -> Rect {
         let mut shapes = self.shapes.iter();

@@ -352,14 +352,6 @@ mod tests {
         }
     }
 
-    fn on(cell: &Cell, layer: Layer) -> Vec<Rect> {
-        cell.shapes
-            .iter()
-            .filter(|shape| shape.layer == layer && shape.purpose == purpose::DRAWING)
-            .map(|shape| shape.rect)
-            .collect()
-    }
-
     #[test]
     fn default_driver_is_drawn() {
         let cell = drawn(GateDriver::default());
@@ -393,8 +385,8 @@ mod tests {
     #[test]
     fn every_gate_crosses_both_devices() {
         let cell = drawn(GateDriver::default());
-        let activ = on(&cell, Layer::Activ);
-        let gates: Vec<Rect> = on(&cell, Layer::GatPoly)
+        let activ = cell.drawn_on(Layer::Activ);
+        let gates: Vec<Rect> = cell.drawn_on(Layer::GatPoly)
             .into_iter()
             .filter(|rect| rect.width() == LENGTH)
             .collect();
@@ -421,8 +413,8 @@ mod tests {
             sized(10_000, 10_000),
         ] {
             let cell = drawn(driver.clone());
-            let well = on(&cell, Layer::NWell)[0];
-            let activ = on(&cell, Layer::Activ);
+            let well = cell.drawn_on(Layer::NWell)[0];
+            let activ = cell.drawn_on(Layer::Activ);
             let inside = activ.iter().filter(|rect| rect.y0 >= well.y0).count();
             assert_eq!(inside, 3, "two PMOS and the NWell tap for {driver:?}");
             for rect in activ.iter().filter(|rect| rect.y1 <= well.y0) {

@@ -184,20 +184,12 @@ mod tests {
         }
     }
 
-    fn rects(cell: &Cell, layer: Layer) -> Vec<Rect> {
-        cell.shapes
-            .iter()
-            .filter(|shape| shape.layer == layer)
-            .map(|shape| shape.rect)
-            .collect()
-    }
-
     #[test]
     fn every_ring_layer_closes_one_loop() {
         let ring = GuardRing::default();
         let cell = ring.generate().unwrap();
         for layer in [Layer::Activ, Layer::PSd].into_iter().chain(METALS) {
-            let loops = holes(&rects(&cell, layer));
+            let loops = holes(&cell.drawn_on(layer));
             println!("{}: {loops} loop", layer.name());
             assert_eq!(loops, 1, "{}", layer.name());
         }
@@ -211,10 +203,10 @@ mod tests {
         };
         let cell = ring.generate().unwrap();
         assert_eq!(ring.shield_layers(), vec!["Metal1", "Metal2", "Metal3"]);
-        assert!(!rects(&cell, Layer::Metal3).is_empty());
-        assert!(rects(&cell, Layer::Metal4).is_empty());
-        assert!(!rects(&cell, Layer::Via2).is_empty());
-        assert!(rects(&cell, Layer::Via3).is_empty());
+        assert!(!cell.drawn_on(Layer::Metal3).is_empty());
+        assert!(cell.drawn_on(Layer::Metal4).is_empty());
+        assert!(!cell.drawn_on(Layer::Via2).is_empty());
+        assert!(cell.drawn_on(Layer::Via3).is_empty());
     }
 
     #[test]
@@ -225,7 +217,7 @@ mod tests {
             (Layer::Via1, V1_B1.value),
             (Layer::Via4, VN_B1.value),
         ] {
-            let cuts = rects(&cell, layer);
+            let cuts = cell.drawn_on(layer);
             let mut closest = Nm::MAX;
             for (index, a) in cuts.iter().enumerate() {
                 for b in &cuts[index + 1..] {

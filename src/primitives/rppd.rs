@@ -128,14 +128,6 @@ mod tests {
         )
     }
 
-    fn on(cell: &Cell, layer: Layer) -> Vec<Rect> {
-        cell.shapes
-            .iter()
-            .filter(|shape| shape.layer == layer)
-            .map(|shape| shape.rect)
-            .collect()
-    }
-
     #[test]
     fn resistance_holds_ten_kilohm_at_the_low_corner() {
         let resistor = Rppd::for_ohm(12_000.0, RPPD_A.value);
@@ -174,15 +166,15 @@ mod tests {
             width: 500,
         };
         let drawn = resistor.draw(&mut cell, 1_000, 2_000);
-        assert_eq!(on(&cell, Layer::PolyRes), vec![drawn.body]);
-        assert_eq!(on(&cell, Layer::GatPoly), vec![drawn.poly]);
+        assert_eq!(cell.drawn_on(Layer::PolyRes), vec![drawn.body]);
+        assert_eq!(cell.drawn_on(Layer::GatPoly), vec![drawn.poly]);
         assert_eq!(drawn.body.width(), resistor.length);
         assert_eq!(drawn.body.height(), resistor.width);
         assert_eq!(drawn.poly.x0, 1_000);
         assert_eq!(drawn.poly.y0, 2_000);
 
         // SalBlock spans the body's length exactly and crosses its width
-        let salblock = on(&cell, Layer::SalBlock);
+        let salblock = cell.drawn_on(Layer::SalBlock);
         assert_eq!(salblock.len(), 1);
         assert_eq!(
             (salblock[0].x0, salblock[0].x1),
@@ -192,7 +184,10 @@ mod tests {
 
         // pSD and EXTBlock enclose the poly, and both contacts lie in the heads
         for layer in [Layer::PSd, Layer::ExtBlock] {
-            assert_eq!(on(&cell, layer), vec![drawn.poly.grown(IMPLANT_ENCLOSURE)]);
+            assert_eq!(
+                cell.drawn_on(layer),
+                vec![drawn.poly.grown(IMPLANT_ENCLOSURE)]
+            );
         }
         let [left, right] = drawn.contacts;
         assert!(left.x0 - drawn.poly.x0 >= CNT_D.value);

@@ -199,14 +199,6 @@ mod tests {
         }
     }
 
-    fn layer_rects(cell: &Cell, layer: Layer) -> Vec<Rect> {
-        cell.shapes
-            .iter()
-            .filter(|shape| shape.layer == layer)
-            .map(|shape| shape.rect)
-            .collect()
-    }
-
     #[test]
     fn default_shield_is_drawn_with_one_port() {
         let cell = Shield::default().generate().unwrap();
@@ -221,7 +213,7 @@ mod tests {
     fn no_metal_or_tap_loop_closes() {
         let cell = Shield::default().generate().unwrap();
         for layer in [Layer::Metal1, Layer::Activ] {
-            let count = holes(&layer_rects(&cell, layer));
+            let count = holes(&cell.drawn_on(layer));
             println!("{} holes in {}", count, layer.name());
             assert_eq!(count, 0, "{} forms a closed loop", layer.name());
         }
@@ -230,7 +222,7 @@ mod tests {
     #[test]
     fn a_closed_frame_would_be_caught() {
         let shield = Shield::default();
-        let mut rects = layer_rects(&shield.generate().unwrap(), Layer::Metal1);
+        let mut rects = shield.generate().unwrap().drawn_on(Layer::Metal1);
         let bounds = rects.iter().fold(rects[0], |all, rect| all.union(rect));
         rects.push(Rect::new(
             bounds.x0,
