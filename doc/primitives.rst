@@ -1646,7 +1646,7 @@ signoff plants each patch of ``tests/faults`` in a copy of the project, rebuilds
 CI time
 -------
 
-``.ci/run`` prints the time of each step. A clean clone of 15c2752 on two cores, with an empty HOME, took the times below. That release holds the switch, the spiral with the line's nine spiral sizes, the shield, the MOS capacitance array and the MIM capacitor array, their pairs, and five planted faults.
+``.ci/run`` prints the time of each step. A clean clone of 995c34b on two cores, with an empty HOME, took the times below. That release holds every primitive of this page with its pair, the line's nine spiral sizes, and six planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -1654,14 +1654,16 @@ CI time
    * - Step
      - Time
    * - Install
-     - 11 s
+     - 1 s
+   * - Python environment (``make venv``)
+     - 22 s
    * - Build (``make``), with the extraction of eleven spiral cells
-     - 38 s
+     - 35 s
    * - Tests (``make test``)
-     - 135 s
+     - 142 s
    * - Sign-off of the primitives
-     - 110 s
+     - 132 s
    * - Total
-     - 294 s
+     - 332 s
 
 The plan's estimates of 4 minutes for install and build, 6 for the tests and 8 for the primitives' sign-off hold for this release.
