@@ -1,8 +1,6 @@
 """Gate driver bench"""
 
 import argparse
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -66,12 +64,7 @@ def main():
 
     # Find signoff's files
     folder = Path(POST.folder(None)).resolve()
-    paths = []
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(variable)
-        if not value or not Path(value).is_file():
-            POST.fail(f"{variable} names no file ({value!r}); signoff sets it for a command bench")
-        paths.append(Path(value).resolve())
+    paths = POST.signoff_files("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
     # Write and run the deck
     levels_name, settle_name, halves = BENCHES[arguments.cell]
@@ -79,15 +72,7 @@ def main():
     deck.write_text(deck_text(arguments.cell, paths + draw_load(folder)))
     for name in (levels_name, settle_name):
         (folder / name).unlink(missing_ok=True)
-    POST.note(f"running ngspice on {arguments.cell} in {folder}")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        POST.fail("ngspice is not on PATH")
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", log):
-        POST.fail(f"ngspice failed on {arguments.cell} (exit code {done.returncode}); see {folder / 'ngspice.log'}")
+    POST.run_ngspice(folder, deck.name, arguments.cell)
 
     # Read the figures
     try:

@@ -1,7 +1,6 @@
 """Ring rule bench"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -9,13 +8,11 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+from suwline.post import PostScript  # noqa: E402
 from suwline.ring_rule import SHIELD, RuleError, check  # noqa: E402
 from suwline.shield_layout import LayoutError, check_netlist  # noqa: E402
 
-
-def fail(message):
-    print(f"ring_post: {message}", file=sys.stderr)
-    sys.exit(1)
+POST = PostScript("ring_post")
 
 
 def main():
@@ -29,21 +26,18 @@ def main():
     arguments = parser.parse_args()
 
     # Check that the netlist is this cell's
-    netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
-    if not netlist:
-        fail("give the netlist, or set SIGNOFF_NETLIST")
     try:
-        check_netlist(netlist, arguments.cell)
+        check_netlist(POST.netlist(arguments.netlist), arguments.cell)
     except LayoutError as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Run the rule, whose figures the rows judge whether it passes or not
     gds_path = Path(arguments.gds or Path("build") / "gds" / f"{arguments.cell}.gds")
-    print(f"ring_post: ring rule on cell {arguments.cell} of {gds_path}, loops a ring must have: {arguments.rings}", file=sys.stderr)
+    POST.note(f"ring rule on cell {arguments.cell} of {gds_path}, loops a ring must have: {arguments.rings}")
     try:
         check(gds_path, arguments.cell, arguments.rings, arguments.shield)
     except RuleError as error:
-        fail(f"the ring rule could not run: {error}")
+        POST.fail(f"the ring rule could not run: {error}")
 
 
 if __name__ == "__main__":

@@ -8,16 +8,12 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-import os  # noqa: E402
-
+from suwline.post import PostScript  # noqa: E402
 from suwline.shield_layout import LayoutError, check_netlist, shield_figures  # noqa: E402
 
 CELLS = ("shield", "shield_pair")
 
-
-def fail(message):
-    print(f"shield_post: {message}", file=sys.stderr)
-    sys.exit(1)
+POST = PostScript("shield_post")
 
 
 def main():
@@ -28,24 +24,21 @@ def main():
     arguments = parser.parse_args()
 
     # Check that the netlist is this cell's
-    netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
-    if not netlist:
-        fail("give the netlist, or set SIGNOFF_NETLIST")
     try:
-        check_netlist(netlist, arguments.cell)
+        check_netlist(POST.netlist(arguments.netlist), arguments.cell)
     except LayoutError as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Measure the layout
     gds_path = Path(arguments.gds or Path("build") / "gds" / f"{arguments.cell}.gds")
-    print(f"shield_post: reading cell {arguments.cell} of {gds_path}", file=sys.stderr)
+    POST.note(f"reading cell {arguments.cell} of {gds_path}")
     try:
         figures = shield_figures(gds_path, arguments.cell)
     except (LayoutError, OSError) as error:
-        fail(str(error))
+        POST.fail(str(error))
 
     # Print the figures
-    print(f"shield_post: {figures['loops']} loops in Metal1 and Activ", file=sys.stderr)
+    POST.note(f"{figures['loops']} loops in Metal1 and Activ")
     print(f"loops = {figures['loops']}")
     print(f"coverage_pct = {figures['coverage_pct']:.6g}")
 

@@ -1,9 +1,7 @@
 """Spiral bench for one of the line's spiral sizes"""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -44,29 +42,17 @@ def main():
 
     # Find signoff's files
     folder = Path(POST.folder(None))
-    paths = {}
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(variable)
-        if not value or not Path(value).is_file():
-            POST.fail(f"{variable} names no file ({value!r}); signoff sets it for a command bench")
-        paths[variable] = value
+    header, netlist = POST.signoff_files("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
     # Write and run the deck
     try:
-        deck = deck_text(arguments.cell, paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"])
+        deck = deck_text(arguments.cell, header, netlist)
     except (BenchDataError, OSError) as error:
         POST.fail(str(error))
     (folder / "spiral_size.sp").write_text(deck)
     for name in ("spiral.data", "spiral_6g.data"):
         (folder / name).unlink(missing_ok=True)
-    POST.note(f"running ngspice on {arguments.cell} in {folder}")
-    try:
-        done = subprocess.run(["ngspice", "-b", "spiral_size.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        POST.fail("ngspice is not on PATH")
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M):
-        POST.fail(f"ngspice failed on {arguments.cell} (exit code {done.returncode}); see {folder / 'ngspice.log'}")
+    POST.run_ngspice(folder, "spiral_size.sp", arguments.cell)
 
     # Read the figures
     gds_path = Path(arguments.gds or Path("build") / "gds" / f"{arguments.cell}.gds")

@@ -1,9 +1,16 @@
 """Bench post-script steps"""
 
 import os
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 from suwline.admittance import NUMBER
+
+# Lines of an ngspice log that mark a failed run, even where ngspice exits with 0
+NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
+                           r"no such command|is not a valid|undefined parameter|unable to open|too (few|many) parameters")
 
 
 class PostScript:
@@ -25,6 +32,35 @@ class PostScript:
         if not folder:
             self.fail("give the run folder, or set SIGNOFF_DIR")
         return folder
+
+    def netlist(self, argument):
+        """The netlist that signoff judges, from the argument or $SIGNOFF_NETLIST."""
+        netlist = argument or os.environ.get("SIGNOFF_NETLIST")
+        if not netlist:
+            self.fail("give the netlist, or set SIGNOFF_NETLIST")
+        return netlist
+
+    def signoff_files(self, *variables):
+        """The files that signoff names in these variables for a command bench, as absolute paths."""
+        paths = []
+        for variable in variables:
+            value = os.environ.get(variable)
+            if not value or not Path(value).is_file():
+                self.fail(f"{variable} names no file ({value!r}); signoff sets it for a command bench")
+            paths.append(Path(value).resolve())
+        return paths
+
+    def run_ngspice(self, folder, deck, cell):
+        """Run ngspice on a deck in its folder with its log in ngspice.log; any error ends the bench."""
+        self.note(f"running ngspice on {cell} in {folder}")
+        try:
+            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+        except FileNotFoundError:
+            self.fail("ngspice is not on PATH")
+        log = done.stdout + done.stderr
+        (Path(folder) / "ngspice.log").write_text(log)
+        if done.returncode != 0 or NGSPICE_ERROR.search(log):
+            self.fail(f"ngspice failed on {cell} (exit code {done.returncode}); see {Path(folder) / 'ngspice.log'}")
 
     def supply(self):
         """VDD from $SIGNOFF_VDD, or None where signoff does not tell it."""

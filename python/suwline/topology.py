@@ -21,6 +21,7 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from suwline.admittance import BenchDataError
 from suwline.inductance import TOP_METAL2, Bar, mutual_inductance
+from suwline.post import NGSPICE_ERROR
 from suwline.sparam import FINE_ENDS, FINE_SWEEP, State, delays_at, read_states
 
 # Keep spicelib's own log quiet. It takes a deck that writes wrdata files and no raw file as failed,
@@ -379,9 +380,6 @@ def header(corner):
 
 # Longest wall time of one ngspice run, s, unless --run-timeout gives another
 RUN_TIMEOUT_S = 3600.0
-
-# Lines of an ngspice log that mark a failed run, even where ngspice exits with 0
-NGSPICE_ERROR = re.compile(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small")
 
 
 class StudySimulator(NGspiceSimulator):

@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,8 +11,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
-NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
-                           r"no such command|is not a valid|undefined parameter|unable to open|too (few|many) parameters")
+sys.path.insert(0, str(ROOT / "python"))
+
+from suwline.post import NGSPICE_ERROR  # noqa: E402, F401
 
 
 def tool(name):
