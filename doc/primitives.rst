@@ -95,7 +95,7 @@ The deck was run once outside CI on the built switch and its pair, in the extrac
 
 For the switch it extracted ``M A $2 B VSS sg13_lv_nmos L=0.13u W=150u`` and ``R $2 CTRL VSS rppd w=0.5u l=23.085u``, the schematic's two devices at the schematic's sizes with the gate on the inner net. The pair gave the same two devices for each half. The same command on the switch as it was drawn before, without PolyRes, extracted the transistor alone, with its gate on CTRL.
 
-``tests/python/test_rppd_layers.py`` reads every built GDS and holds PolyRes equal to the resistor bodies, GatPoly AND SalBlock, in each cell: one body in the switch, two in its pair and none elsewhere. Copies of the switch and its pair without PolyRes, with PolyRes over the heads too, and with PolyRes dropped from one half of the pair each fail it, and a missing or garbled GDS and a missing cell fail it as well.
+``tests/python/test_rppd_layers.py`` reads every built GDS and holds PolyRes equal to the resistor bodies, GatPoly AND SalBlock, in each cell: one body in the switch, two in its pair and none elsewhere. Copies of the switch and its pair without PolyRes, with PolyRes over the heads too, and with PolyRes dropped from one half of the pair each fail it, and a missing, empty or garbled GDS and a missing cell fail it as well.
 
 The switch's drawn shapes did not move, and its SPICE and LEF views are unchanged. ``signoff run signoff/primitives.toml`` passed, and gave the switch and its pair the same figures as the run before the change to the last digit of ``spec/values.csv``, except three readings of side B of the pair, which moved by 0.0001 fF.
 

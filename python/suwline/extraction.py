@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from suwline.gds import read_cell
 from suwline.inductance import (IND_MARKER, IND_PIN, IND_TEXT, TOP_METAL1_GDS, TOP_METAL2, TOP_METAL2_GDS, GeometryError, path_midpoint,
                                 read_spirals)
 
@@ -72,13 +73,7 @@ def cut_copy(gds, cell_name, folder):
 
     Returns the copy's path and, per spiral, its sizes and the labels on the two sides of its cut.
     """
-    if not Path(gds).is_file():
-        raise ExtractionError(f"{gds}: no such file; make writes the layout")
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise ExtractionError(f"{gds}: no cell {cell_name}")
+    layout, cell = read_cell(gds, cell_name, ExtractionError)
     cell.flatten(True)
     dbu = layout.dbu
     spirals = read_spirals(gds, cell_name)

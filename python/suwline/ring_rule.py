@@ -2,9 +2,10 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from suwline import gds
 
 # GDS layers by the kit's names
 LAYERS = {
@@ -61,25 +62,9 @@ def shield_layers(text):
     return tuple(names)
 
 
-def read_cell(gds_path, cell_name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise RuleError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"{path}: klayout cannot read the file ({error})") from error
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise RuleError(f"{path}: no cell {cell_name}")
-    return layout, cell
-
-
 def layer_region(layout, cell, name):
     """Shapes of a layer over the flattened cell; empty where the layer is missing."""
-    index = layout.find_layer(*LAYERS[name])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+    return gds.layer_region(layout, cell, LAYERS[name])
 
 
 def group_region(layout, cell, names):
@@ -128,7 +113,7 @@ def check(gds_path, cell_name, rings=1, shield=SHIELD):
     if rings < 1:
         raise RuleError(f"--rings is {rings}; a line has at least one ring")
     groups = (("guard", GUARD), ("shield", shield_layers(shield)))
-    layout, cell = read_cell(gds_path, cell_name)
+    layout, cell = gds.read_cell(gds_path, cell_name, RuleError)
 
     # Gather the items
     items = []

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-import klayout.db as db
+from suwline.gds import layer_region, read_cell
 
 # GDS layers of the shield
 METAL1 = (8, 0)
@@ -15,8 +15,7 @@ class LayoutError(Exception):
 
 def merged_layer(layout, cell, gds_layer, what, path):
     """The merged region of a GDS layer over the flattened cell; an empty layer is refused."""
-    index = layout.find_layer(*gds_layer)
-    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    region = layer_region(layout, cell, gds_layer)
     if region.is_empty():
         raise LayoutError(f"{path}: no {what} ({gds_layer[0]}/{gds_layer[1]}) in cell {cell.name}")
     return region
@@ -44,20 +43,7 @@ def shield_figures(gds_path, cell_name):
     """loops, the holes of the merged Metal1 and of the merged Activ, and coverage_pct, the merged Metal1
     as a share of the cell's bounding box."""
     path = Path(gds_path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such file; make writes the layout")
-    if path.stat().st_size == 0:
-        raise LayoutError(f"{path}: the file is empty")
-
-    # Read the cell
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"{path}: klayout cannot read the file ({error})") from error
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LayoutError(f"{path}: no cell {cell_name}")
+    layout, cell = read_cell(path, cell_name, LayoutError)
 
     # Merge each layer
     metal = merged_layer(layout, cell, METAL1, "Metal1 strips", path)
