@@ -327,6 +327,7 @@ fn draw_tap(cell: &mut Cell, tap: Rect) {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::primitives::assert_refused;
 
     fn drawn(driver: GateDriver) -> Cell {
         match driver.generate() {
@@ -336,13 +337,7 @@ mod tests {
     }
 
     fn refused(driver: GateDriver, parameter: &str) {
-        match driver.generate() {
-            Err(error) => {
-                assert_eq!(error.parameter, parameter, "{error}");
-                assert!(error.to_string().contains(parameter));
-            }
-            Ok(_) => panic!("{driver:?} was drawn, but {parameter} is out of range"),
-        }
+        assert_refused(&driver, driver.generate(), parameter);
     }
 
     fn sized(nmos_width_nm: Nm, pmos_width_nm: Nm) -> GateDriver {
@@ -386,7 +381,8 @@ mod tests {
     fn every_gate_crosses_both_devices() {
         let cell = drawn(GateDriver::default());
         let activ = cell.drawn_on(Layer::Activ);
-        let gates: Vec<Rect> = cell.drawn_on(Layer::GatPoly)
+        let gates: Vec<Rect> = cell
+            .drawn_on(Layer::GatPoly)
             .into_iter()
             .filter(|rect| rect.width() == LENGTH)
             .collect();

@@ -173,15 +173,10 @@ impl GuardRing {
 mod tests {
     use super::*;
     use crate::geometry::holes;
+    use crate::primitives::assert_refused;
 
     fn refused(ring: GuardRing, parameter: &str) {
-        match ring.generate() {
-            Err(error) => {
-                assert_eq!(error.parameter, parameter, "{error}");
-                assert!(error.to_string().contains(parameter));
-            }
-            Ok(_) => panic!("{ring:?} was drawn, but {parameter} is out of range"),
-        }
+        assert_refused(&ring, ring.generate(), parameter);
     }
 
     #[test]

@@ -165,6 +165,7 @@ impl MimCapacitorArray {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::primitives::assert_refused;
 
     fn drawn(array: MimCapacitorArray) -> Cell {
         match array.generate() {
@@ -174,13 +175,7 @@ mod tests {
     }
 
     fn refused(array: MimCapacitorArray, parameter: &str) {
-        match array.generate() {
-            Err(error) => {
-                assert_eq!(error.parameter, parameter, "{error}");
-                assert!(error.to_string().contains(parameter));
-            }
-            Ok(_) => panic!("{array:?} was drawn, but {parameter} is out of range"),
-        }
+        assert_refused(&array, array.generate(), parameter);
     }
 
     fn with(change: impl Fn(&mut MimCapacitorArray)) -> MimCapacitorArray {

@@ -33,6 +33,22 @@ impl fmt::Display for ParameterError {
 
 impl std::error::Error for ParameterError {}
 
+/// Check that a generator refused its parameters for the named one, and named it in its message.
+#[cfg(test)]
+pub(crate) fn assert_refused(
+    parameters: &impl fmt::Debug,
+    drawn: Result<crate::cell::Cell, ParameterError>,
+    parameter: &str,
+) {
+    match drawn {
+        Err(error) => {
+            assert_eq!(error.parameter, parameter, "{error}");
+            assert!(error.to_string().contains(parameter), "{error}");
+        }
+        Ok(_) => panic!("{parameters:?} was drawn, but {parameter} is out of range"),
+    }
+}
+
 /// Refuse a value outside an inclusive range.
 pub fn within(
     cell: &'static str,

@@ -191,12 +191,10 @@ impl Shield {
 mod tests {
     use super::*;
     use crate::geometry::holes;
+    use crate::primitives::assert_refused;
 
     fn refused(shield: Shield, parameter: &str) {
-        match shield.generate() {
-            Err(error) => assert_eq!(error.parameter, parameter, "{error}"),
-            Ok(_) => panic!("{shield:?} was drawn, but {parameter} is out of range"),
-        }
+        assert_refused(&shield, shield.generate(), parameter);
     }
 
     #[test]

@@ -720,15 +720,10 @@ pub fn model_text() -> String {
 mod tests {
     use super::*;
     use crate::geometry::holes;
+    use crate::primitives::assert_refused;
 
     fn refused(spiral: Spiral, parameter: &str) {
-        match spiral.generate() {
-            Err(error) => {
-                assert_eq!(error.parameter, parameter, "{error}");
-                assert!(error.to_string().contains(parameter));
-            }
-            Ok(_) => panic!("{spiral:?} was drawn, but {parameter} is out of range"),
-        }
+        assert_refused(&spiral, spiral.generate(), parameter);
     }
 
     fn sized(width_nm: Nm, spacing_nm: Nm, outer_nm: Nm, turns: i64) -> Spiral {

@@ -368,6 +368,7 @@ pub fn bus_ohm(length: Nm, width: Nm) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::primitives::assert_refused;
 
     fn sized(width_nm: Nm, fingers: i64) -> Switch {
         Switch {
@@ -391,13 +392,7 @@ mod tests {
     }
 
     fn refused(switch: Switch, parameter: &str) {
-        match switch.generate() {
-            Err(error) => {
-                assert_eq!(error.parameter, parameter, "{error}");
-                assert!(error.to_string().contains(parameter));
-            }
-            Ok(_) => panic!("{switch:?} was drawn, but {parameter} is out of range"),
-        }
+        assert_refused(&switch, switch.generate(), parameter);
     }
 
     #[test]

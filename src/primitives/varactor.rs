@@ -309,6 +309,7 @@ impl MosCapacitanceArray {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::primitives::assert_refused;
 
     fn drawn(array: MosCapacitanceArray) -> Cell {
         match array.generate() {
@@ -318,13 +319,7 @@ mod tests {
     }
 
     fn refused(array: MosCapacitanceArray, parameter: &str) {
-        match array.generate() {
-            Err(error) => {
-                assert_eq!(error.parameter, parameter, "{error}");
-                assert!(error.to_string().contains(parameter));
-            }
-            Ok(_) => panic!("{array:?} was drawn, but {parameter} is out of range"),
-        }
+        assert_refused(&array, array.generate(), parameter);
     }
 
     fn with(change: impl Fn(&mut MosCapacitanceArray)) -> MosCapacitanceArray {
