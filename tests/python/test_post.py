@@ -1,5 +1,6 @@
 """Bench post-script step tests"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -107,3 +108,8 @@ def test_netlist_comes_from_the_argument_or_signoff(monkeypatch, capsys):
     with pytest.raises(SystemExit):
         POST.netlist(None)
     assert "set SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def test_the_session_holds_ngspice_to_one_thread():
+    assert os.environ.get("OMP_NUM_THREADS") == "1"
+    assert os.environ.get("OPENBLAS_NUM_THREADS") == "1"

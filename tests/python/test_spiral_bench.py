@@ -13,9 +13,6 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 
-# Hold ngspice and numpy to one thread, here and in the subprocesses, as signoff does.
-ONE_THREAD = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-os.environ.update(ONE_THREAD)
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "python"))
 
