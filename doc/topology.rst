@@ -63,7 +63,7 @@ How the runs are made
 
 spicelib's runner starts every ngspice run of the study, at most ``--workers`` at once. Each run has a folder of its own with its deck ``deck.sp`` and a ``.spiceinit`` that sets ``num_threads=1`` and loads the kit's OSDI models. spicelib copies the deck to ``run.sp`` and runs ``ngspice -b -o run.log -r run.raw run.sp`` in the folder, with ``OMP_NUM_THREADS=1``. It finds ngspice on PATH, as signoff and the tests do. spicelib would add ``-D ngbehavior=kiltpsa`` by default, and the study leaves it out, because the kit's models and the benches follow ngspice's own rules. A sampled run of the chosen candidate showed one thread in every ngspice, where the same deck without ``num_threads=1`` ran on two.
 
-A run fails when ngspice exits with an error, when its log holds an error line, or when it passes its time-out, at which point the runner stops that ngspice by its process id. A failed run is printed as FAILED with its reason and written to the results as an ``error`` row with that reason and no figures. The study goes on with the other runs and exits with an error at the end. A later pass runs it again, and ``--report`` refuses the table while its ``error`` row stays. spicelib renames the log of a run that exited with an error to ``run.fail``, and the console of every run goes to ``run.exe.log``. spicelib's own clean-up would end every process named ngspice on the machine, other engineers' runs included, so the study switches it off.
+A run fails when ngspice exits with an error, when its log holds an error line, or when it passes its time-out, at which point the runner stops that ngspice by its process id. An error line is one that ``NGSPICE_ERROR`` in ``python/suwline/post.py`` matches, the pattern that the command benches and the Python tests judge their ngspice runs by as well. A failed run is printed as FAILED with its reason and written to the results as an ``error`` row with that reason and no figures. The study goes on with the other runs and exits with an error at the end. A later pass runs it again, and ``--report`` refuses the table while its ``error`` row stays. spicelib renames the log of a run that exited with an error to ``run.fail``, and the console of every run goes to ``run.exe.log``. spicelib's own clean-up would end every process named ngspice on the machine, other engineers' runs included, so the study switches it off.
 
 The rppd runs of the shunt corners are plain operating points in batch, so ngspice writes them to ``run.raw`` and spicelib's raw reader takes the current from it. The bench runs write their wrdata files and are read by the benches' own post-scripts, as under signoff. ``tests/python/test_topology.py`` checks the command line and the thread settings, the raw file of a 300 ohm resistor, and a run that exits with an error, one that writes an error to its log and one stopped at a time-out of 2 s, each reported as failed and kept out of the tables.
 
