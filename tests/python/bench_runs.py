@@ -1,5 +1,6 @@
 """Bench runs shared by the tests"""
 
+import os
 import re
 import shutil
 import subprocess
@@ -37,6 +38,22 @@ def run_deck(deck, stand_in, folder, vdd=1.2):
     log = done.stdout + done.stderr
     if done.returncode != 0 or NGSPICE_ERROR.search(log):
         pytest.fail(f"ngspice failed on {deck} with {' and '.join(stand_ins)} (exit code {done.returncode}):\n{log}")
+
+
+def run_post(script, options, folder, by_environment=False, settings=None, cwd=ROOT):
+    """Run a bench post-script as signoff does, with the run folder as its argument or, by_environment, in
+    SIGNOFF_DIR. settings puts other variables in place, and a value of None leaves one out."""
+    command = [tool("python3"), str(BENCHES / script), *options]
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    for name, value in (settings or {}).items():
+        environment.pop(name, None)
+        if value is not None:
+            environment[name] = value
+    if by_environment:
+        environment["SIGNOFF_DIR"] = str(folder)
+    else:
+        command.append(str(folder))
+    return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True)
 
 
 def printed_figures(done):

@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.gate_driver import BENCHES as DECKS, SETTLE_BAND_V, bench_figures, half  # noqa: E402
 
+import bench_runs  # noqa: E402
 from bench_runs import NGSPICE_ERROR, printed_figures, tool  # noqa: E402
 
 VDD = 1.2
@@ -81,14 +82,7 @@ def run_deck(cell, case, folder):
 
 
 def run_post(folder, cell="gate_driver", by_environment=False):
-    """Run the post-script as signoff would, from the project root, with the folder as argument or in SIGNOFF_DIR."""
-    command = [tool("python3"), "benches/gate_driver_post.py", "--cell", cell]
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if by_environment:
-        environment["SIGNOFF_DIR"] = str(folder)
-    else:
-        command.append(str(folder))
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    return bench_runs.run_post("gate_driver_post.py", ["--cell", cell], folder, by_environment)
 
 
 @pytest.fixture(scope="module")

@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.capacitance import FREQUENCY_HZ, mim_bench, mim_figures  # noqa: E402
 
+import bench_runs  # noqa: E402
 from bench_runs import printed_figures, run_deck, tool  # noqa: E402
 
 FIGURES = ("capacitance_ff", "q")
@@ -38,14 +39,7 @@ def report(message):
 
 
 def run_post(folder, deck="mim", by_environment=False):
-    """Run the post-script as signoff does, from the project root, with the folder as argument or in SIGNOFF_DIR."""
-    command = [tool("python3"), "benches/mim_post.py", "--cell", CELLS[deck]]
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if by_environment:
-        environment["SIGNOFF_DIR"] = str(folder)
-    else:
-        command.append(str(folder))
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    return bench_runs.run_post("mim_post.py", ["--cell", CELLS[deck]], folder, by_environment)
 
 
 # Hand calculation

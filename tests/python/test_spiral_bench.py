@@ -34,17 +34,9 @@ def report(message):
 
 
 def run_post(folder, gds, cell="spiral", by_environment=False, cwd=ROOT):
-    """Run the post-script as signoff does, from the project root, with the folder as argument or in SIGNOFF_DIR;
-    gds None leaves the layout at its default place."""
-    command = [tool("python3"), str(BENCHES / "spiral_post.py"), "--cell", cell]
-    if gds is not None:
-        command += ["--gds", str(gds)]
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if by_environment:
-        environment["SIGNOFF_DIR"] = str(folder)
-    else:
-        command.append(str(folder))
-    return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True)
+    """Run the post-script; gds None leaves the layout at its default place."""
+    options = ["--cell", cell] + ([] if gds is None else ["--gds", str(gds)])
+    return bench_runs.run_post("spiral_post.py", options, folder, by_environment, cwd=cwd)
 
 
 # Test turns in GDS

@@ -36,14 +36,7 @@ def report(message):
 
 
 def run_post(folder, cell="switch", by_environment=False):
-    """Run the post-script as signoff does, from the project root, with the folder as argument or in SIGNOFF_DIR."""
-    command = [tool("python3"), "benches/switch_post.py", "--cell", cell]
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if by_environment:
-        environment["SIGNOFF_DIR"] = str(folder)
-    else:
-        command.append(str(folder))
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    return bench_runs.run_post("switch_post.py", ["--cell", cell], folder, by_environment)
 
 
 

@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.capacitance import FREQUENCY_HZ, read_sweep, sweep_points, varactor_bench, varactor_figures  # noqa: E402
 
+import bench_runs  # noqa: E402
 from bench_runs import printed_figures, run_deck, tool  # noqa: E402
 
 FIGURES = ("capacitance_low_ff", "capacitance_high_ff", "swing_ff", "ratio", "q_low", "q_high", "q_min", "slope_ff_per_v", "slope_at_v")
@@ -46,17 +47,9 @@ def report(message):
 
 
 def run_post(folder, deck="varactor", vdd=1.2, by_environment=False):
-    """Run the post-script as signoff does, from the project root with SIGNOFF_VDD set to vdd, and the folder
-    as argument or in SIGNOFF_DIR; vdd None leaves SIGNOFF_VDD out."""
-    command = [tool("python3"), "benches/varactor_post.py", "--cell", CELLS[deck]]
-    environment = {name: value for name, value in os.environ.items() if name not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = str(vdd)
-    if by_environment:
-        environment["SIGNOFF_DIR"] = str(folder)
-    else:
-        command.append(str(folder))
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    """Run the post-script with SIGNOFF_VDD set to vdd; vdd None leaves SIGNOFF_VDD out."""
+    settings = {"SIGNOFF_VDD": None if vdd is None else str(vdd)}
+    return bench_runs.run_post("varactor_post.py", ["--cell", CELLS[deck]], folder, by_environment, settings)
 
 
 # Hand calculation
