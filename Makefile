@@ -14,14 +14,15 @@ IN_VENV = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 .PHONY: all venv views test rust-test python-test signoff update-views study clean
 
-# Build every view of every cell into build/, and extract the cells that hold spirals:
-# the spiral, its pair and every spiral_ROLE size of the line
+# Build every view of every cell into build/, extract the cells that hold spirals (the spiral, its pair
+# and every spiral_ROLE size of the line), and extract the line's switch sizes once for the gate driver's bench
 all: views
 
 views: $(VENV_READY)
 	$(CARGO) run --release --quiet -- --out build
 	PYTHONPATH=python $(PYTHON) -m suwline.extraction --gds build/gds --out build/extracted \
 		$$(cd build/gds && ls spiral.gds spiral_*.gds | sed 's/\.gds$$//')
+	signoff extract signoff/primitives.toml switch_w100 switch_w25 -j 1 --out build/extraction/switches
 
 # Make the Python environment from python/requirements.txt, anew whenever the pins change
 venv: $(VENV_READY)

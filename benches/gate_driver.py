@@ -1,7 +1,7 @@
 """Gate driver bench"""
 
 import argparse
-import subprocess
+import re
 import sys
 from pathlib import Path
 
@@ -14,38 +14,24 @@ from suwline.admittance import BenchDataError  # noqa: E402
 from suwline.gate_driver import BENCHES, bench_figures  # noqa: E402
 from suwline.post import PostScript  # noqa: E402
 
-# The load's switch cells, drawn by the switch generator and extracted as the topology study does
-LOAD_WIDTHS_UM = (100, 25)
-LOAD_CONFIG = "benches/gate_driver_load.toml"
+# The load's switch cells: the signed-off switch_w100 and switch_w25, which make extracts once with signoff
+# extract from signoff/primitives.toml into build/extracted
+LOAD_CELLS = ("switch_w100", "switch_w25")
+LOAD_FOLDER = ROOT / "build" / "extracted"
 
 POST = PostScript("gate_driver")
 
 
-def run(command, log, place):
-    """Run one step with its output in a log file of the run folder; a failure ends the bench."""
-    POST.note(f"{place}: {' '.join(command)}")
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        POST.fail(f"{command[0]} is not on PATH")
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        POST.fail(f"{place} failed (exit code {done.returncode}); see {log}")
-
-
-def draw_load(folder):
-    """Draw and extract switch_w100 and switch_w25 into folder/load; return their netlists."""
-    load = folder / "load"
-    widths = [str(width) for width in LOAD_WIDTHS_UM]
-    cells = [f"switch_w{width}" for width in widths]
-    run(["cargo", "run", "--release", "--quiet", "--", "--out", str(load), "--switches", *widths],
-        folder / "load_draw.log", "drawing the load")
-    run(["signoff", "extract", LOAD_CONFIG, *cells, "-D", f"folder={load}", "-j", "1",
-         "--to", str(load / "extracted"), "--out", str(load / "extract")], folder / "load_extract.log", "extracting the load")
-    netlists = [load / "extracted" / f"{cell}.spice" for cell in cells]
-    for netlist in netlists:
+def load_netlists(folder):
+    """The extracted netlists of the load's switch cells in folder; a missing or foreign one ends the bench."""
+    netlists = []
+    for cell in LOAD_CELLS:
+        netlist = (Path(folder) / f"{cell}.spice").resolve()
         if not netlist.is_file():
-            POST.fail(f"{netlist}: signoff extract wrote no netlist; see {folder / 'load_extract.log'}")
+            POST.fail(f"{netlist}: no such file; make extracts the load's switch cells there")
+        if not re.search(rf"^\.subckt {cell}\s", netlist.read_text(), re.IGNORECASE | re.MULTILINE):
+            POST.fail(f"{netlist}: the file holds no subcircuit {cell}")
+        netlists.append(netlist)
     return netlists
 
 
@@ -56,20 +42,24 @@ def deck_text(cell, includes):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw and extract the switch gates of a bit's load, run the gate driver "
-                                                 "deck of the cell on them under signoff's header and netlist, and print "
-                                                 "the bench's figures.")
+    parser = argparse.ArgumentParser(description="Run the gate driver deck of the cell on the extracted switch gates of "
+                                                 "a bit's load under signoff's header and netlist, and print the bench's "
+                                                 "figures.")
     parser.add_argument("--cell", choices=sorted(BENCHES), default="gate_driver", help="the bench's cell (default: gate_driver)")
+    parser.add_argument("--load", default=str(LOAD_FOLDER),
+                        help="the folder of switch_w100.spice and switch_w25.spice (default: build/extracted)")
     arguments = parser.parse_args()
 
-    # Find signoff's files
+    # Find signoff's files and the load
     folder = Path(POST.folder(None)).resolve()
     paths = POST.signoff_files("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    load = load_netlists(arguments.load)
+    POST.note(f"taking the load from {', '.join(map(str, load))}")
 
     # Write and run the deck
     levels_name, settle_name, halves = BENCHES[arguments.cell]
     deck = folder / f"{arguments.cell}.sp"
-    deck.write_text(deck_text(arguments.cell, paths + draw_load(folder)))
+    deck.write_text(deck_text(arguments.cell, paths + load))
     for name in (levels_name, settle_name):
         (folder / name).unlink(missing_ok=True)
     POST.run_ngspice(folder, deck.name, arguments.cell)

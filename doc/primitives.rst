@@ -323,6 +323,112 @@ The pair's bench was run with the switch's five commands, with ``switch_pair`` a
      - at most 55 fF
      - at least 10 kohm
 
+Line switch sizes
+-----------------
+
+The line uses the switch at two widths, each a cell of its own with its own rows. Each bit has four series switches, switch_w100, and four arm shunt switches, switch_w25, which ground both ends of the unused arm. Both cells come from the switch generator with the line's 5 um fingers, ``Switch::of_width_um(100)`` and ``Switch::of_width_um(25)``, and keep the switch's ports, 12 kohm rppd gate resistor, buses and substrate ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Outline
+   * - switch_w100
+     - sg13_lv_nmos W = 100 um in 20 fingers of 5 um, L = 0.13 um
+     - 25.765 by 13.02 um
+   * - switch_w25
+     - sg13_lv_nmos W = 25 um in 5 fingers of 5 um, L = 0.13 um
+     - 25.765 by 13.02 um
+
+Bench
+~~~~~
+
+``benches/switch_size.py --cell CELL`` is signoff's command for each size. It writes the switch bench's deck ``benches/switch.sp`` with the cell in place of each of its four switches, runs it under signoff's header and the cell's extracted netlist, and prints the switch bench's figures. The deck, the figures and the reader are the switch's, so the rows read the same quantities.
+
+``tests/python/test_switch_size.py`` runs the command on the ideal stand-in of the switch bench's tests under each size's name, and reads its element values within 1 %. Stand-ins set 2 % past every row of each size read past it, and stand-ins set 2 % inside read inside it. A deck with three or five switch instances, a cell name that is not a switch size, a netlist without the cell, a garbled netlist and a missing header or netlist each make the command fail.
+
+Figures
+~~~~~~~
+
+The tables give the extracted cells from ``signoff run signoff/primitives.toml``, run on b1e35d3 with uncommitted changes and read from ``build/signoff/primitives/spec/values.csv``. The first run of these rows, with ``--only lock,drc,lvs,pex,lef,spec,rebuilt``, gave the same figures.
+
+.. list-table:: Extracted switch_w100, W = 100 um in 20 fingers
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Row
+   * - On resistance
+     - 7.21 ohm
+     - 10.27 ohm
+     - 6.01 ohm
+     - at most 11.1 ohm
+   * - A to VSS, off
+     - 32.58 fF
+     - 36.65 fF
+     - 29.85 fF
+     - at most 40.4 fF
+   * - B to VSS, off
+     - 29.49 fF
+     - 33.16 fF
+     - 27.02 fF
+     - at most 36.5 fF
+   * - A to B, off
+     - 32.60 fF
+     - 31.86 fF
+     - 33.32 fF
+     - at most 36.7 fF
+   * - Gate resistance
+     - 11.72 kohm
+     - 13.12 kohm
+     - 10.49 kohm
+     - at least 10 kohm
+
+.. list-table:: Extracted switch_w25, W = 25 um in 5 fingers
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Row
+   * - On resistance
+     - 28.20 ohm
+     - 40.45 ohm
+     - 23.39 ohm
+     - at most 43.5 ohm
+   * - A to VSS, off
+     - 9.77 fF
+     - 10.87 fF
+     - 9.03 fF
+     - at most 12.0 fF
+   * - B to VSS, off
+     - 9.56 fF
+     - 10.66 fF
+     - 8.82 fF
+     - at most 11.8 fF
+   * - A to B, off
+     - 8.01 fF
+     - 7.83 fF
+     - 8.18 fF
+     - at most 9.1 fF
+   * - Gate resistance
+     - 11.27 kohm
+     - 12.59 kohm
+     - 10.11 kohm
+     - at least 10 kohm
+
+At tt both cells read, to the digits given there, the figures that the topology study measured on its own extraction of the same sizes (Topology study, The candidates, the table of extracted switches at tt). The on resistance of switch_w25 is 3.91 times that of switch_w100 at tt, close to the width ratio of 4.
+
+The gate resistance row is the plan's. The other rows are each size's datasheet maxima, set as the switch's are. Each capacitance row lies 10 % above the worst corner, rounded up to the next 0.1 fF. signoff simulates the extracted wiring at its 27 C resistance, so each size was also run at slow_hot with every wiring resistor scaled by 1.4, the plan's factor for the metals at 125 C. That run took signoff's slow_hot deck and extracted netlist from ``signoff sim signoff/primitives.toml CELL``, scaled the ``Rw`` lines of the netlist and ran the deck again with ngspice. It raised the on resistance of switch_w100 from 10.27 to 10.67 ohm and that of switch_w25 from 40.45 to 41.78 ohm. Each on-resistance row lies 4 % above its scaled figure, rounded up to the next 0.1 ohm.
+
+switch_w25's gate resistance at fast_cold, 10.11 kohm, is the closest figure to its row, 1.1 % over the minimum.
+
+The gate driver's bench loads its outputs with these two cells. ``make`` extracts both once with ``signoff extract signoff/primitives.toml switch_w100 switch_w25`` into ``build/extracted``, and ``benches/gate_driver.py`` includes those netlists and fails when one is missing. They equal the netlists that signoff's pex check writes for the two cells.
+
 Spiral inductor
 ---------------
 
@@ -1426,7 +1532,7 @@ The gate driver is the one primitive with a logic function, so signoff's logic c
 Figures
 ~~~~~~~
 
-The gate driver bench loads each output with the switch gates of a whole bit, four series switches of 100 um and four arm shunt switches of 25 um, each gate behind its own 12 kohm rppd. The loads are the extracted switch_w100 and switch_w25 cells, which the bench draws with ``cargo run --release -- --out DIR --switches 100 25`` and extracts with ``signoff extract benches/gate_driver_load.toml`` in each run folder, as the topology study does. Their A and B sit at 0 V, as in the line. In the study's netlist each output drives half of these, two switches of each width, so the figures hold for one bit with margin.
+The gate driver bench loads each output with the switch gates of a whole bit, four series switches of 100 um and four arm shunt switches of 25 um, each gate behind its own 12 kohm rppd. The loads are the signed-off switch_w100 and switch_w25 cells, which ``make`` extracts once with ``signoff extract signoff/primitives.toml switch_w100 switch_w25`` into build/extracted. Their A and B sit at 0 V, as in the line. In the study's netlist each output drives half of these, two switches of each width, so the figures hold for one bit with margin.
 
 The deck ``benches/gate_driver.sp`` first sweeps A to 0 V and to VDD for the levels. A transient then gives A a rising edge at 5 ns and a falling edge at 65 ns, each 100 ps long. ``benches/gate_driver.py`` runs the deck as signoff's command for the cell, and ``benches/gate_driver_post.py`` reads the same data files from a run folder that you give it.
 

@@ -115,7 +115,7 @@ pub struct Library {
     pub gate_driver: gate_driver::GateDriver,
 }
 
-/// Every delivered cell, each alone and in a tiled pair.
+/// Every delivered cell, each alone and in a tiled pair, and the line's switch and spiral sizes.
 pub fn library(parameters: &Library) -> Result<Vec<crate::cell::Cell>, ParameterError> {
     let switch = parameters.switch.generate()?;
     let spiral = parameters.spiral.generate()?;
@@ -132,7 +132,10 @@ pub fn library(parameters: &Library) -> Result<Vec<crate::cell::Cell>, Parameter
         switch::RING_OVERLAP,
     );
     let mim_pair = pair::tiled_pair(&mim, "mim_capacitor_array_pair", &[], -mim::PAIR_GAP);
-    let mut sized = Vec::new();
+    let mut sized = vec![
+        switch::Switch::of_width_um(100).generate_as("switch_w100")?,
+        switch::Switch::of_width_um(25).generate_as("switch_w25")?,
+    ];
     for (name, spiral) in spiral::line_sizes()? {
         sized.push(spiral.generate_as(&name)?);
     }
@@ -168,4 +171,25 @@ pub fn library(parameters: &Library) -> Result<Vec<crate::cell::Cell>, Parameter
     ];
     cells.extend(sized);
     Ok(cells)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn library_holds_the_line_switches() {
+        let cells = library(&Library::default()).unwrap();
+        for (name, line) in [
+            ("switch_w100", "w=100u l=0.13u ng=20"),
+            ("switch_w25", "w=25u l=0.13u ng=5"),
+        ] {
+            let found: Vec<_> = cells.iter().filter(|cell| cell.name == name).collect();
+            assert_eq!(found.len(), 1, "{name} is in the library once");
+            let cell = found[0];
+            println!("{name}: {}", cell.schematic.lines[0]);
+            assert_eq!(cell.schematic.name, name);
+            assert!(cell.schematic.lines[0].contains(line), "{name} is not {line}");
+        }
+    }
 }

@@ -66,7 +66,19 @@ struct Plan {
     resistor: Rppd,
 }
 
+/// Finger width of the switch cells of the line and of the topology study.
+pub const LINE_FINGER: Nm = 5_000;
+
 impl Switch {
+    /// A switch of `width_um` in fingers of 5 um, as the line and the topology study draw it.
+    pub fn of_width_um(width_um: i64) -> Switch {
+        Switch {
+            width_nm: width_um * 1000,
+            fingers: width_um * 1000 / LINE_FINGER,
+            ..Switch::default()
+        }
+    }
+
     fn check(&self) -> Result<Plan, ParameterError> {
         within(CELL, "fingers", self.fingers, 2, 64)?;
         within(CELL, "width_nm", self.width_nm, 10_000, 400_000)?;

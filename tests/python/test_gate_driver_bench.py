@@ -26,6 +26,9 @@ from suwline.gate_driver import BENCHES as DECKS, SETTLE_BAND_V, bench_figures, 
 import bench_runs  # noqa: E402
 from bench_runs import NGSPICE_ERROR, printed_figures, tool  # noqa: E402
 
+sys.path.insert(0, str(BENCHES))
+import gate_driver as command  # noqa: E402
+
 VDD = 1.2
 SETTLES = ("settle_y_rise_ns", "settle_y_fall_ns", "settle_yb_rise_ns", "settle_yb_fall_ns")
 FIGURES = ("high_drop_mv", "low_rise_mv", "settle_ns", *SETTLES)
@@ -390,3 +393,93 @@ def test_command_needs_signoff_files(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_HEADER names no file" in done.stderr
+
+
+# The command on the stand-in, with the load's switch cells each in its own netlist, as make extracts them
+
+LOAD_CELLS = ("switch_w100", "switch_w25")
+
+
+def split_stand_in():
+    """The stand-in without its switch cells, and {cell: its subcircuit alone} of each switch cell."""
+    text = (CASES / "gate_driver_stand_in.sp").read_text()
+    switches = {}
+    for cell in LOAD_CELLS:
+        match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends\n", text)
+        if not match:
+            pytest.fail(f"tests/cases/gate_driver_stand_in.sp holds no subcircuit {cell}")
+        switches[cell] = match[0]
+        text = text.replace(match[0], "")
+    return text, switches
+
+
+def run_command(folder, case, load=None, cells=LOAD_CELLS):
+    """Run benches/gate_driver.py as signoff runs the command, with the load in folder/load.
+
+    cells names the load netlists that are written, and load gives another text for some of them.
+    """
+    driver, switches = split_stand_in()
+    header = folder / "header.spice"
+    header.write_text(f".param vdd={VDD}\n{parameters(case)}\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(driver)
+    (folder / "load").mkdir()
+    for cell in cells:
+        (folder / "load" / f"{cell}.spice").write_text((load or {}).get(cell, switches[cell]))
+    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    return bench_runs.run_post("gate_driver.py", ["--cell", "gate_driver", "--load", str(folder / "load")], folder,
+                               by_environment=True, settings=settings)
+
+
+def test_command_takes_the_load_from_its_folder(base, tmp_path):
+    report("case command: the command on the stand-in, with switch_w100 and switch_w25 from the load folder")
+    figures = printed_figures(run_command(tmp_path, "settle_inside"))
+    deck = (tmp_path / "gate_driver.sp").read_text()
+    for cell in LOAD_CELLS:
+        assert f".include {tmp_path / 'load' / cell}.spice" in deck
+    by_deck = figures_of("gate_driver", "settle_inside", base)
+    hand = hand_settle_ns(values("settle_inside")["y_up"], values("settle_inside"))
+    report(f"command: settle_ns {figures['settle_ns'][0]:.4f} ns, the deck alone {by_deck['settle_ns'][0]:.4f} ns, "
+           f"by hand {hand:.4f} ns")
+    assert sorted(figures) == sorted(FIGURES)
+    assert figures["settle_ns"][0] == pytest.approx(hand, rel=0.01)
+    for name in FIGURES:
+        assert figures[name][0] == pytest.approx(by_deck[name][0], rel=1e-6, abs=1e-9), name
+
+
+@pytest.mark.parametrize("missing", LOAD_CELLS)
+def test_command_fails_without_a_load_netlist(missing, tmp_path):
+    report(f"case no_{missing}: the load folder holds no {missing}.spice")
+    done = run_command(tmp_path, "nominal", cells=[cell for cell in LOAD_CELLS if cell != missing])
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert f"{tmp_path / 'load' / missing}.spice: no such file" in done.stderr
+    assert not (tmp_path / "gate_driver.sp").exists()
+
+
+def test_command_refuses_a_netlist_of_another_cell(tmp_path):
+    report("case other_cell: switch_w25.spice holds switch_w100")
+    _, switches = split_stand_in()
+    done = run_command(tmp_path, "nominal", load={"switch_w25": switches["switch_w100"]})
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "switch_w25.spice: the file holds no subcircuit switch_w25" in done.stderr
+
+
+def test_command_fails_on_a_garbled_load_netlist(tmp_path):
+    report("case garbled_load: switch_w100.spice holds a line that ngspice cannot read")
+    _, switches = split_stand_in()
+    done = run_command(tmp_path, "nominal", load={"switch_w100": switches["switch_w100"].replace(".ends", "rgarbled gate\n.ends")})
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "ngspice failed on gate_driver" in done.stderr
+
+
+def test_signoff_takes_the_made_load():
+    # signoff runs the command without --load, so the bench reads the single extraction that make writes
+    report(f"case made_load: the default load folder is {command.LOAD_FOLDER}")
+    assert command.LOAD_FOLDER == ROOT / "build" / "extracted"
+    assert command.LOAD_CELLS == LOAD_CELLS
+    for bench in signoff_file().get("bench", []):
+        if bench.get("name") in DECKS:
+            assert "--load" not in shlex.split(bench.get("command", "")), bench["name"]

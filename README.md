@@ -10,6 +10,8 @@ This release holds the switch, the square spiral inductor with the nine spiral s
 |---|---|---|
 | switch | A, B, CTRL, VSS | NMOS series switch, sg13_lv_nmos W = 150 um in 30 fingers, L = 0.13 um, gate fed from CTRL through a 12 kohm rppd resistor, substrate ring at VSS |
 | switch_pair | A1, B1, CTRL1, A2, B2, CTRL2, VSS | two switches side by side on one shared substrate ring |
+| switch_w100 | A, B, CTRL, VSS | the line's series switch, drawn by the switch generator at W = 100 um in 20 fingers of 5 um with the switch's gate resistor and substrate ring |
+| switch_w25 | A, B, CTRL, VSS | the line's arm shunt switch, drawn by the switch generator at W = 25 um in 5 fingers of 5 um with the switch's gate resistor and substrate ring |
 | spiral | LA, LB, VSS | square spiral inductor on TopMetal2, 2 turns of 8 um trace in a 68 um outer side, the kit's inductor2 with the project's model, over a grounded shield |
 | spiral_ROLE | LA, LB, VSS | the line's nine spiral sizes (lead_half, junction, delay_end_11, delay_cell_11, delay_end_22, delay_cell_22, fine_first, fine_cell, fine_last), each sized by its model inductance at 6 GHz |
 | spiral_pair | LA1, LB1, LA2, LB2, VSS | two spirals side by side, their shields sharing one frame side |
