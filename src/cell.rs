@@ -1,7 +1,7 @@
 //! Cells with their views
 
-use crate::geometry::Rect;
-use crate::tech::Layer;
+use crate::geometry::{Orientation, Rect};
+use crate::tech::{Layer, Nm};
 
 /// Signal direction of a port, as LEF states it.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
@@ -64,6 +64,42 @@ pub struct Pin {
     pub rect: Rect,
 }
 
+/// A signal route: its centre line on one metal, corners at right angles, for the cell's own extraction.
+#[derive(Debug, Clone, PartialEq, Eq, Hash)]
+pub struct Route {
+    pub name: String,
+    pub layer: Layer,
+    pub width: Nm,
+    pub points: Vec<(Nm, Nm)>,
+}
+
+impl Route {
+    /// Length of the centre line, nm.
+    pub fn length(&self) -> Nm {
+        self.points
+            .windows(2)
+            .map(|pair| (pair[1].0 - pair[0].0).abs() + (pair[1].1 - pair[0].1).abs())
+            .sum()
+    }
+}
+
+/// Where a placed cell's port meets the cell that holds it: a point on that cell's metal, or a net by name.
+#[derive(Debug, Clone, PartialEq, Eq, Hash)]
+pub enum PinAt {
+    Point(Layer, Nm, Nm),
+    Net(String),
+}
+
+/// A signed-off cell drawn into another cell, for an extraction that stitches in the cell's own netlist.
+#[derive(Debug, Clone, PartialEq, Eq, Hash)]
+pub struct Placement {
+    /// Instance name in the holding cell's schematic.
+    pub name: String,
+    pub cell: String,
+    pub outline: Rect,
+    pub pins: Vec<(String, PinAt)>,
+}
+
 /// A SPICE subcircuit written from a cell's parameters.
 #[derive(Debug, Clone, PartialEq, Eq, Hash)]
 pub struct Subcircuit {
@@ -84,6 +120,10 @@ pub struct Cell {
     pub schematic: Subcircuit,
     /// Subcircuits that the schematic instantiates, written ahead of it.
     pub subcircuits: Vec<Subcircuit>,
+    /// Signal routes drawn between the cell's parts, for its own extraction.
+    pub routes: Vec<Route>,
+    /// Signed-off cells drawn into this one, for its own extraction.
+    pub placements: Vec<Placement>,
 }
 
 impl Cell {
@@ -97,6 +137,8 @@ impl Cell {
             texts: Vec::new(),
             schematic,
             subcircuits: Vec::new(),
+            routes: Vec::new(),
+            placements: Vec::new(),
         }
     }
 
@@ -124,23 +166,60 @@ impl Cell {
 
     /// Copy every shape, pin and text of another cell, moved by an offset, with its ports renamed.
     pub fn place(&mut self, other: &Cell, dx: i64, dy: i64, rename: impl Fn(&str) -> String) {
+        self.place_oriented(other, Orientation::R0, dx, dy, rename);
+    }
+
+    /// Copy every shape, pin and text of another cell, turned or mirrored about its origin and then moved.
+    pub fn place_oriented(
+        &mut self,
+        other: &Cell,
+        orientation: Orientation,
+        dx: i64,
+        dy: i64,
+        rename: impl Fn(&str) -> String,
+    ) {
         for shape in &other.shapes {
-            self.add_marked(shape.layer, shape.purpose, shape.rect.translated(dx, dy));
+            let rect = shape.rect.oriented(orientation).translated(dx, dy);
+            self.add_marked(shape.layer, shape.purpose, rect);
         }
         for pin in &other.pins {
             self.pins.push(Pin {
                 port: rename(&pin.port),
                 layer: pin.layer,
-                rect: pin.rect.translated(dx, dy),
+                rect: pin.rect.oriented(orientation).translated(dx, dy),
             });
         }
         for text in &other.texts {
+            let (x, y) = orientation.apply(text.x, text.y);
             self.texts.push(Text {
-                x: text.x + dx,
-                y: text.y + dy,
+                x: x + dx,
+                y: y + dy,
                 ..text.clone()
             });
         }
+    }
+
+    /// Draw a route's metal along its centre line and record it.
+    pub fn add_route(&mut self, name: &str, layer: Layer, width: Nm, points: &[(Nm, Nm)]) {
+        for pair in points.windows(2) {
+            let ((xa, ya), (xb, yb)) = (pair[0], pair[1]);
+            let half = width / 2;
+            self.add(
+                layer,
+                Rect::new(
+                    xa.min(xb) - half,
+                    ya.min(yb) - half,
+                    xa.max(xb) + half,
+                    ya.max(yb) + half,
+                ),
+            );
+        }
+        self.routes.push(Route {
+            name: name.to_string(),
+            layer,
+            width,
+            points: points.to_vec(),
+        });
     }
 
     /// Draw a pin's metal and record the pin.
@@ -204,6 +283,21 @@ impl Cell {
         for text in &mut self.texts {
             text.x += dx;
             text.y += dy;
+        }
+        for route in &mut self.routes {
+            for point in &mut route.points {
+                point.0 += dx;
+                point.1 += dy;
+            }
+        }
+        for placement in &mut self.placements {
+            placement.outline = placement.outline.translated(dx, dy);
+            for (_, at) in &mut placement.pins {
+                if let PinAt::Point(_, x, y) = at {
+                    *x += dx;
+                    *y += dy;
+                }
+            }
         }
     }
 }

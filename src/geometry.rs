@@ -2,6 +2,31 @@
 
 use crate::tech::Nm;
 
+/// A placement's turn or mirror about the origin, as GDS and KLayout name them.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum Orientation {
+    /// As drawn.
+    R0,
+    /// Turned by half a turn.
+    R180,
+    /// Turned by a quarter turn clockwise.
+    R270,
+    /// Mirrored about the line y = -x.
+    M135,
+}
+
+impl Orientation {
+    /// Move a point.
+    pub fn apply(self, x: Nm, y: Nm) -> (Nm, Nm) {
+        match self {
+            Orientation::R0 => (x, y),
+            Orientation::R180 => (-x, -y),
+            Orientation::R270 => (y, -x),
+            Orientation::M135 => (-y, -x),
+        }
+    }
+}
+
 /// An axis-aligned rectangle, lower left to upper right, in nm.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
 pub struct Rect {
@@ -55,6 +80,13 @@ impl Rect {
 
     pub fn translated(&self, dx: Nm, dy: Nm) -> Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+
+    /// The rectangle under an orientation, about the origin.
+    pub fn oriented(&self, orientation: Orientation) -> Rect {
+        let (xa, ya) = orientation.apply(self.x0, self.y0);
+        let (xb, yb) = orientation.apply(self.x1, self.y1);
+        Rect::new(xa, ya, xb, yb)
     }
 
     /// Smallest rectangle holding both.

@@ -16,7 +16,7 @@ from suwline.gds import GdsError, layer_region, read_cell  # noqa: E402
 GATPOLY, SALBLOCK, POLYRES = (5, 0), (28, 0), (128, 0)
 
 # Resistor bodies that each cell holds
-BODIES = {"switch": 1, "switch_pair": 2, "switch_w100": 1, "switch_w25": 1}
+BODIES = {"switch": 1, "switch_pair": 2, "switch_w100": 1, "switch_w25": 1, "trombone_bit_11": 10, "trombone_bit_22": 10}
 
 
 def report(message):

@@ -25,6 +25,7 @@ This release holds the switch, the square spiral inductor with the nine spiral s
 | guard_ring_pair | VSS | two guard rings sharing one side |
 | gate_driver | A, Y, YB, VDD, VSS | two CMOS inverters in series, sg13_lv_nmos W = 1 um and sg13_lv_pmos W = 2 um at L = 0.13 um, giving a bit's two gate levels |
 | gate_driver_pair | A1, Y1, YB1, A2, Y2, YB2, VDD, VSS | two gate drivers abutted on shared rails |
+| trombone_bit_11, trombone_bit_22 | IN, OUT, B, VDD, VSS | one coarse bit of the line: a through arm of one spiral_junction and a delay arm of three or five spirals with cap_cmim fills folded into a U above it, four switch_w100 series switches, four switch_w25 arm shunt switches, a gate driver and an rppd junction shunt at IN and at OUT |
 
 | port | direction | function |
 |---|---|---|
@@ -37,6 +38,8 @@ This release holds the switch, the square spiral inductor with the nine spiral s
 | Y, YB | output | gate levels from VDD and VSS |
 | VDD | supply | 1.2 V supply of the gate driver |
 | VSS | ground | body and substrate ring on Metal1 |
+| IN, OUT | analog | a bit's junction nodes, TopMetal2 pins on its left and right edges |
+| B | input | a bit's select on a Metal2 pin at its bottom edge, high for the delay arm |
 
 doc/primitives.rst gives each cell's figures at each corner. doc/equations.rst derives the cell equations and recomputes the reference cell, and doc/benches.rst describes the line's benches and the figures they print.
 
