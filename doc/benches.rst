@@ -575,3 +575,170 @@ What the iip3 bench has not run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The iip3 bench has not run on a transistor-level or extracted line, nor under signoff, because the line is not built and there is no ``signoff/ttd.toml`` yet to name the bench. The line's intercept, its onset slope, whether its runs settle within 10 ns, and the time of its 27 runs of about 15,000 steps each at every corner are not known yet. The other fifteen states have not been run either. The choice of code 000 as the worst state rests on the loss argument above, and a first run on the line should confirm it against code 111.
+
+The bit bench
+-------------
+
+The bit bench measures one trombone bit on its own as a two-port, so that a fault in a bit is found at the bit and not first in the line. There is one deck for each cell, ``benches/bit_11.sp`` for ``trombone_bit_11`` and ``benches/bit_22.sp`` for ``trombone_bit_22``. The two differ only in the cell's name. Both share the post-script ``benches/bit_post.py`` and its measurement code in ``python/suwline/bit.py``, which reads the data with the sparam bench's reader and takes the group delay as the sparam bench does.
+
+Connecting the bit
+~~~~~~~~~~~~~~~~~~
+
+Each deck instantiates its cell by its ports, in this order, and drives it as follows.
+
+.. list-table:: Ports and drive of the bit bench
+   :header-rows: 1
+
+   * - Port
+     - Drive in the decks
+   * - IN
+     - port 1 of the S-parameter analysis through the fixture, 50 ohm at 0 V DC
+   * - OUT
+     - port 2 through the fixture, 50 ohm at 0 V DC
+   * - B
+     - 0 V for the through arm, the corner's VDD for the delay arm
+   * - VDD
+     - the corner's supply, 1.2 V at tt, for the bit's gate driver
+   * - VSS
+     - ground, node 0
+
+A bit sits in the line between two junction sections, where each of its junction nodes meets half a lead section. The fixture gives each port that half section, 243.8 pH at 6 GHz, the ``lead_half`` spiral of the chosen candidate in ``study/line.toml``. It is an ideal lossless inductor, the same at every corner, so the figures are the bit's own and carry no loss or spread of the lead. A test holds the decks' inductance to the study's value.
+
+The deck runs ``sp lin 1201 1e9 13e9``, the sparam bench's 10 MHz grid, first with B at 0 V and then with B at VDD, with ``alterparam`` and ``reset`` in one ngspice process on one thread. The run with B low writes ``bit_0.data`` and the run with B high writes ``bit_1.data``.
+
+Figures
+~~~~~~~
+
+The post-script reads both files and prints the figures below. Group delay is minus the derivative of the unwrapped S21 phase over angular frequency. The bounds are those of the bits' rows in ``signoff/ttd.toml``, shares of the specification's rows taken from the plan's budgets, each with its reason there. The step's row holds at tt only.
+
+.. list-table:: Figures of the bit bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Bound
+   * - step_ps
+     - the group delay at 6 GHz with B high less that with B low
+     - 10.5 to 11.5 ps for trombone_bit_11, 21.5 to 22.5 ps for trombone_bit_22
+   * - s11_db, s22_db
+     - the largest S11 and S22 from 2 to 12 GHz in either state
+     - at most -21.7 dB
+   * - loss_db
+     - the larger insertion loss of the two states at 10 GHz, as a positive number, for the datasheet
+     - none
+   * - loss_change_db
+     - the size of the difference of the two states' S21 at 10 GHz, the bit's part of the line's S21 spread
+     - at most 0.48 dB for trombone_bit_11, 0.96 dB for trombone_bit_22
+   * - delay_spread_ps
+     - the largest less the smallest group delay from 2 to 12 GHz, in the state where it is larger
+     - at most 2.2 ps
+
+A bit whose arms are exchanged prints a negative step, which fails its row. The post-script also prints each state's delay at 6 GHz, spread, worst S11 and S22, and S21 at 10 GHz to standard error. It computes every figure before it prints any, and refuses a missing, empty, truncated, garbled, NaN, wrongly headed or wrongly gridded file as the sparam post-script does. It names the file and prints no figure, so a state that did not run fails the bench.
+
+Running the bench
+~~~~~~~~~~~~~~~~~
+
+In ``signoff/ttd.toml`` the benches ``bit_11`` and ``bit_22`` name their cells, their decks and the post-script ``python3 benches/bit_post.py``, which reads the run folder from ``SIGNOFF_DIR``. The bench's name gives each row's figure, ``bit_11.step_ps`` for example. Outside signoff, put a header with ``.param vdd=1.2``, the models and the bit's netlist in front of the deck, run ``ngspice -b`` in a folder of its own, and give the post-script that folder::
+
+    build/venv/bin/python3 benches/bit_post.py RUN_FOLDER
+
+The bit stand-in
+~~~~~~~~~~~~~~~~
+
+``tests/cases/bit_stand_in.sp`` is a subcircuit of ideal elements with the bits' ports, used only by the tests. It defines both ``trombone_bit_11`` and ``trombone_bit_22``, so either deck runs on it. Its switches are conductances of 1 mohm on and 1 Tohm off in B sources, as in the test line, selected at half the supply, and the unused arm is grounded at both ends as the arm shunt switches do.
+
+.. list-table:: Pieces of the bit stand-in
+   :header-rows: 1
+
+   * - Piece
+     - Values
+   * - junction node at IN and at OUT
+     - junction_ff to VSS, 97.52 fF nominal, which makes a 50 ohm half section with the fixture's 243.8 pH
+   * - shunt in one state
+     - in_low_ff and out_low_ff at IN and OUT with B low, in_high_ff and out_high_ff with B high
+   * - through arm
+     - one pi cell of through_ps at through_ohm, and through_loss_ohm in series
+   * - delay arm
+     - an entry cell of entry_ps and eight cells of delay_ps, all at delay_ohm, and delay_loss_ohm in series
+
+Each other ``tests/cases/bit_*.sp`` file holds one set of values, and the tests put it after the stand-in. The nominal files give both arms cells of one size at 55 ohm, which holds S11 and S22 below -25 dB in both states. The values of every other file were solved once from the hand calculation below for the figure that its name gives.
+
+.. list-table:: Bit stand-in files
+   :header-rows: 1
+
+   * - File
+     - Values
+     - Figure by hand
+   * - bit_11_nominal.sp, bit_22_nominal.sp
+     - every arm cell 1.375 ps or 2.75 ps
+     - a step of 10.985 or 21.992 ps
+   * - bit_11_step_above_past.sp, bit_11_step_above_inside.sp, bit_11_step_below_past.sp, bit_11_step_below_inside.sp
+     - the delay arm's cells at 1.4434, 1.4212, 1.31 or 1.3322 ps
+     - a step of 11.6, 11.4, 10.4 or 10.6 ps
+   * - bit_22_step_above_past.sp, bit_22_step_above_inside.sp, bit_22_step_below_past.sp, bit_22_step_below_inside.sp
+     - the delay arm's cells at 2.8174, 2.7953, 2.6844 or 2.7066 ps
+     - a step of 22.6, 22.4, 21.4 or 21.6 ps
+   * - bit_s11_low_past.sp, bit_s11_low_inside.sp
+     - 15.091 or 13.29 fF more at IN with B low, 10.09 fF with B high
+     - S11 of -21.5 or -21.9 dB with B low, -23.5 dB with B high
+   * - bit_s11_high_past.sp, bit_s11_high_inside.sp
+     - 6.87 fF more at IN with B low, 20.484 or 18.297 fF with B high
+     - S11 of -23.5 dB with B low, -21.5 or -21.9 dB with B high
+   * - bit_s22_high_past.sp, bit_s22_low_inside.sp
+     - 6.87 and 20.491 fF more at OUT with B low and high, or 13.291 and 10.1 fF
+     - S22 of -21.5 dB with B high, or -21.9 dB with B low
+   * - bit_11_loss_past.sp, bit_11_loss_inside.sp
+     - 6.4402 ohm in the delay arm, or 5.9045 ohm in the through arm
+     - a loss change of 0.50 or 0.46 dB
+   * - bit_22_loss_past.sp, bit_22_loss_inside.sp
+     - 12.9672 ohm in the through arm, or 12.6493 ohm in the delay arm
+     - a loss change of 0.98 or 0.94 dB
+   * - bit_spread_low_past.sp, bit_spread_low_inside.sp
+     - a through cell of 12.0075 or 11.5872 ps, the delay arm's cells resized for an 11 ps step
+     - a spread of 2.30 or 2.10 ps with B low
+   * - bit_spread_high_past.sp, bit_spread_high_inside.sp
+     - a through cell of 2 ps, an entry cell of 11.9723 or 11.5333 ps, the other cells resized for an 11 ps step
+     - a spread of 2.30 or 2.10 ps with B high
+
+The lossy files show what a bare series resistor costs the match. 6.44 ohm in the delay arm of bit_11_loss_past.sp also lifts S11 with B high to -20.0 dB.
+
+The hand calculation
+~~~~~~~~~~~~~~~~~~~~
+
+``HandBit`` in ``tests/python/test_bit_bench.py`` works each state of a file as the product of the ABCD matrices of its elements, fixture included, at every point of the deck's grid. It takes a series switch as 1 mohm while on, and every switch as open while off. It takes the S-parameters between 50 ohm from that product and the group delay as the central difference of the unwrapped S21 phase, and works each figure from them. Each bench figure must agree with its hand value within 0.0005 ps or dB, and the loss figures within 0.0001 dB. Over all 24 files the largest difference was 6e-5.
+
+Three figures are also held to closed forms. The nominal stand-ins have both arms built of cells of one L and C, the delay arm eight cells longer, so the step should be 8 sqrt(LC). The bench reads 10.9846 ps against 11 ps for 75.625 pH and 25 fF, and 21.9917 ps against 22 ps for 151.25 pH and 50 fF, both within the test's 1 %. The loss change of a stand-in with a series resistor is held to 20 log10 of the ratio of the two states' hand |S21| at 10 GHz within 0.0001 dB, and within 3 % of the resistor alone in a line of its arm's impedance Z, which passes 2Z / (2Z + R). The S11 of a stand-in with a known shunt at IN is held to the hand value at every point of the grid within 1e-4, and its worst in dB within 0.0005 dB.
+
+.. list-table:: Nominal stand-ins, bench against hand
+   :header-rows: 1
+
+   * - Figure
+     - bit_11_nominal.sp on bit_11.sp
+     - bit_22_nominal.sp on bit_22.sp
+   * - step_ps
+     - 10.9846
+     - 21.9917
+   * - s11_db
+     - -25.556
+     - -25.405
+   * - s22_db
+     - -25.558
+     - -25.406
+   * - loss_db
+     - 0.0037
+     - 0.0033
+   * - loss_change_db
+     - 0.0024
+     - 0.0027
+   * - delay_spread_ps
+     - 0.785
+     - 0.780
+
+Bench and hand agree to the digits shown. The tests read the bounds from ``signoff/ttd.toml``, and every file named past reads on the failing side of its bound and every file named inside on the passing side. The match and spread rows are the same for both bits, so their files run on both decks. Where a worst is picked from the two states, one file has the worse state with B low and another with B high, for S11, S22, the loss and the spread, and the printed figure is the worse state's in each. The tests also break copies of the files that the deck writes on bit_11_nominal.sp, one kind of damage at a time and in each state's file, and check that the post-script refuses each with the file's name and no figure. They check the figures on hand-made states, with the states exchanged, one missing, or a value that is not finite.
+
+The figures come from ``python -m pytest -c tests/python/pytest.ini tests/python/test_bit_bench.py``, which prints each one as it runs. Its 108 tests passed in about 16 s.
+
+What the bit bench has not run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of this section come from the stand-ins only. The bit bench has not run on a drawn or extracted bit, nor under signoff, so the bits' own figures at the corners are not given here.

@@ -1,0 +1,4 @@
+* Bit 11 stand-in with 5.9045 ohm in the through arm, 0.46 dB of loss change by hand
+.param junction_ff=97.52 through_ps=1.375 through_ohm=55 entry_ps=1.375 delay_ps=1.375 delay_ohm=55
+.param through_loss_ohm=5.9045 delay_loss_ohm=0.001
+.param in_low_ff=0 in_high_ff=0 out_low_ff=0 out_high_ff=0

@@ -1,0 +1,4 @@
+* Bit stand-in with 6.87 fF more at IN with B low and 20.484 fF with B high, S11 of -23.5 and -21.5 dB by hand
+.param junction_ff=97.52 through_ps=1.375 through_ohm=55 entry_ps=1.375 delay_ps=1.375 delay_ohm=55
+.param through_loss_ohm=0.001 delay_loss_ohm=0.001
+.param in_low_ff=6.87 in_high_ff=20.484 out_low_ff=0 out_high_ff=0

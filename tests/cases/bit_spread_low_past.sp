@@ -1,0 +1,4 @@
+* Bit 11 stand-in with a through cell of 12.0075 ps, 2.30 ps of spread with B low by hand
+.param junction_ff=97.52 through_ps=12.0075 through_ohm=55 entry_ps=2.59678 delay_ps=2.59678 delay_ohm=55
+.param through_loss_ohm=0.001 delay_loss_ohm=0.001
+.param in_low_ff=0 in_high_ff=0 out_low_ff=0 out_high_ff=0

@@ -153,3 +153,30 @@ gate_driver_stand_in.sp holds subcircuits `gate_driver` and `gate_driver_pair` w
 | pair_unequal, pair_exchanged | a pair with one nominal half and one of unequal values, in both orders |
 
 The gate driver tests keep no data files here. They break copies of the files that the deck writes on the nominal case, one kind of damage at a time, in a temporary folder.
+
+## Stand-ins for the bit bench
+
+bit_stand_in.sp defines `trombone_bit_11` and `trombone_bit_22` of ideal elements with the bits' ports, and each other bit_*.sp file sets its `.param` values for one case, which tests/python/test_bit_bench.py puts in front of benches/bit_11.sp or benches/bit_22.sp. doc/benches.rst, "The bit stand-in", gives the pieces and every case. The nominal cases are ladders of one L and C in both arms, whose step the tests hold to eight times sqrt(LC), and each edge case lands just past or just inside one row of signoff/ttd.toml, its worse state in B low in one file and in B high in the other.
+
+## Extracted netlists with strapped switches
+
+Each extracted_switches_*.spice file is a flat netlist in the form Magic writes, three 10 um switches of two 5 um fingers each, their gates fed through rppd and their drains and sources wired through metal resistors. tests/python/test_switches.py counts the switches whose every finger has its drain and source on one wired net.
+
+| file | holds |
+|---|---|
+| extracted_switches_none.spice | no strap |
+| extracted_switches_one_short.spice | a 0.01 ohm strap from switch 2's drain to its source |
+| extracted_switches_two_shorts.spice | straps across switches 1 and 2 |
+| extracted_switches_one_finger.spice | a strap across one of switch 2's two fingers only, which shorts no switch |
+| extracted_switches_garbled.spice | a resistor whose value is not a number |
+
+## Route files of the line's extraction
+
+Each extraction_*.toml file is a route file in the form that the line's generators write into build/routes, read by python/suwline/extraction.py. tests/python/test_extraction_line.py draws the test cell that goes with it in a temporary folder, from the built spiral or switch_w25 cell, and breaks copies of the good files one way at a time there.
+
+| file | holds |
+|---|---|
+| extraction_pair.toml | the routes of extraction_pair, two spiral cells 30 um apart: a 15 um lead, which keeps no cut, a 212 um link from the first's LB to the second's LA, and a 27 um lead |
+| extraction_switch.toml | the routes and the one [[cell]] table of extraction_switch, a switch_w25 at (20, 20) um with Metal3 stubs from A and B to TopMetal2 landings and a 60 um route of 2 um from each landing to a pin; the pins' points lie 0.5 um outside the switch's box |
+| extraction_garbled.toml | a route file that is not TOML |
+| extraction_diagonal.toml | a route with a diagonal step |
