@@ -12,17 +12,25 @@ VENV_READY = $(VENV)/installed
 # start the bench post-scripts as python3 from PATH
 IN_VENV = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all venv views test rust-test python-test signoff update-views study clean
+.PHONY: all venv views primitives bits test rust-test python-test signoff update-views study clean
 
-# Build every view of every cell into build/, extract the cells that hold spirals (the spiral, its pair
-# and every spiral_ROLE size of the line), and extract the line's switch sizes once for the gate driver's bench
+# Build every view of every cell into build/ and extract every cell that signoff takes on the project's own
+# extraction
 all: views
 
-views: $(VENV_READY)
+views: bits
+
+# Draw every cell, extract the cells that hold spirals (the spiral, its pair and every spiral_ROLE size of
+# the line), and extract the line's switch sizes once for the gate driver's bench and the bits
+primitives: $(VENV_READY)
 	$(CARGO) run --release --quiet -- --out build
 	PYTHONPATH=python $(PYTHON) -m suwline.extraction --gds build/gds --out build/extracted \
 		$$(cd build/gds && ls spiral.gds spiral_*.gds | sed 's/\.gds$$//')
 	signoff extract signoff/primitives.toml switch_w100 switch_w25 -j 1 --out build/extraction/switches
+
+# Extract the trombone bits from their cut copies and route files, with the signed-off switches stitched in
+bits: primitives
+	PYTHONPATH=python $(PYTHON) -m suwline.extraction --gds build/gds --out build/extracted trombone_bit_11 trombone_bit_22
 
 # Make the Python environment from python/requirements.txt, anew whenever the pins change
 venv: $(VENV_READY)
@@ -41,9 +49,10 @@ rust-test:
 python-test: views
 	$(IN_VENV) $(PYTHON) -m pytest -c tests/python/pytest.ini tests/python
 
-# Sign the primitive library off on what was just built
+# Sign the primitive library off, then the delay line's parts, on what was just built
 signoff: views
 	$(IN_VENV) signoff run signoff/primitives.toml
+	$(IN_VENV) signoff run signoff/ttd.toml
 
 # Copy the built SPICE, LEF and model views of the signed-off cells into views/
 update-views: views
