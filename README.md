@@ -2,7 +2,7 @@
 
 suwline is a Rust library of layout primitives for IHP SG13G2, drawn for the 1.2 V sg13_lv devices, and a broadband passive true-time-delay line from 2 to 12 GHz built from them. The line is delivered as signed-off IP to an RF lab for a phased-array receive tile. Each primitive is a typed generator that writes one cell with its SPICE subcircuit, GDS structure and LEF macro, and every cell is signed off alone and in a tiled pair.
 
-This release holds the switch, the square spiral inductor with the nine spiral sizes of the line, the grounded shield, the MOS capacitance array, the MIM capacitor array, the guard ring and the gate driver, each primitive with its pair, the ring rule that holds a guard ring closed, the design equations of the line's cells, the topology study of the line, and the line's sparam and fine benches. The delay line is listed in `signoff/pending` until it is built.
+This release holds the switch with the line's two switch sizes, the square spiral inductor with the nine spiral sizes of the line, the grounded shield, the MOS capacitance array, the MIM capacitor array, the guard ring and the gate driver, each primitive with its pair, the ring rule that holds a guard ring closed, the design equations of the line's cells, the topology study of the line, the line's sparam and fine benches, and the line's two trombone bits with their own extraction and bench. The rest of the delay line, and the bits' rows that are not met yet, are listed in `signoff/pending`.
 
 ## Cells
 
@@ -41,9 +41,9 @@ This release holds the switch, the square spiral inductor with the nine spiral s
 | IN, OUT | analog | a bit's junction nodes, TopMetal2 pins on its left and right edges |
 | B | input | a bit's select on a Metal2 pin at its bottom edge, high for the delay arm |
 
-doc/primitives.rst gives each cell's figures at each corner. doc/equations.rst derives the cell equations and recomputes the reference cell, and doc/benches.rst describes the line's benches and the figures they print.
+doc/primitives.rst gives each cell's figures at each corner, and doc/line.rst gives the trombone bits' design, extraction and figures. doc/equations.rst derives the cell equations and recomputes the reference cell, and doc/benches.rst describes the line's benches and the figures they print.
 
-The kit has no model for its inductor2 device, so `make` also writes the spiral model `build/models/inductor2.spice`, which every simulation includes, and extracts the spiral cells itself with Magic (`python/suwline/extraction.py`), because Magic cannot extract an inductor. The model's inductance is the partial inductance of the drawn spiral, which the generator computes from its own bars and writes on every inductor2 instance as `ldc`. An instance without `ldc` stops the simulation.
+The kit has no model for its inductor2 device, so `make` also writes the spiral model `build/models/inductor2.spice`, which every simulation includes, and extracts the spiral cells itself with Magic (`python/suwline/extraction.py`), because Magic cannot extract an inductor. The model's inductance is the partial inductance of the drawn spiral, which the generator computes from its own bars and writes on every inductor2 instance as `ldc`. An instance without `ldc` stops the simulation. `make` extracts the trombone bits the same way, with every route longer than 20 um cut too and each switch stitched in from the signed-off switch cell's own netlist, and writes each bit twice: `build/extracted/CELL.spice`, which signoff judges, and `build/extracted/CELL.coupled.spice`, which also carries the mutual inductance of every pair of spirals and routes within two pitches (doc/line.rst).
 
 To size a spiral for an inductance at 6 GHz, or to read the model's figures of a given size, use the `spiral` subcommand:
 
@@ -80,7 +80,7 @@ signoff starts every bench's post-script as `python3` from PATH, so `make signof
 
 A post-script that you run by hand on a run folder also needs the environment, as in `build/venv/bin/python3 benches/sparam_post.py RUN_FOLDER`.
 
-The primitives' run ends with SIGNOFF PASS. `signoff/pending` lists the parts that are not built yet, the delay line among them, and CI prints it after the run. `.ci/run` installs what CI needs, then runs `make venv`, `make`, `make test` and `make signoff`, and prints the pending list with the time of each step.
+`make signoff` runs `signoff run signoff/primitives.toml` and then `signoff run signoff/ttd.toml`. The primitives' run ends with SIGNOFF PASS. The line's run signs off the trombone bits' drawing, extraction, views and faults, and ends with SIGNOFF OPEN, because the line itself and some of the bits' rows are not met yet. `signoff/pending` lists every part that is not built or met, and CI prints it after the runs. `.ci/run` installs what CI needs, then runs `make venv`, `make`, `make test` and `make signoff`, and prints the pending list with the time of each step.
 
 Run the topology study of the delay line, outside CI, on every core:
 
