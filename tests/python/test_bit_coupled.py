@@ -85,3 +85,26 @@ def test_a_missing_coupled_netlist_fails(tmp_path):
     print(done.stderr[-300:])
     assert done.returncode == 1
     assert "no such file" in done.stderr
+
+
+def with_spiral(text):
+    """The stand-in with one spiral model hung from IN through a large resistor, so the deck needs inductor2."""
+    spiral = "xlm in spiral_mid vss inductor2 w=8u s=2u d=29u nr_r=2 ldc=200p ext=1\nrm spiral_mid vss 1e9\n"
+    cell = ".subckt trombone_bit_11 in out b vdd vss\nx1 in out b vdd vss bit_stand_in\n"
+    assert text.count(cell) == 1
+    return text.replace(cell, cell + spiral)
+
+
+@pytest.mark.parametrize("model, passes", [(False, False), (True, True)])
+def test_a_spiral_model_missing_from_the_include_fails(tmp_path, model, passes):
+    header = ".param vdd=1.2\n" + (f".include {ROOT / 'build' / 'models' / 'inductor2.spice'}\n" if model else "")
+    if model and not (ROOT / "build" / "models" / "inductor2.spice").is_file():
+        pytest.fail("build/models/inductor2.spice: no such file; run make")
+    done = run(tmp_path, JUDGED, with_spiral(stand_in()))
+    (tmp_path / "header.spice").write_text(header)
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "judged.spice")}
+    done = subprocess.run([sys.executable, str(SCRIPT), "--cell", "trombone_bit_11", "--extracted", str(tmp_path / "extracted")],
+                          capture_output=True, text=True, cwd=ROOT, env=environment)
+    print(f"model in the include: {model}, exit code {done.returncode}: {done.stderr[-200:]}")
+    assert (done.returncode == 0) == passes
