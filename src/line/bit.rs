@@ -8,7 +8,7 @@ use crate::line::{DelayArm, Line, SHUNT_SLOW_HOT_FACTOR};
 use crate::primitives::gate_driver::GateDriver;
 use crate::primitives::mim::MimCapacitorArray;
 use crate::primitives::rppd::Rppd;
-use crate::primitives::spiral::{Spiral, line_sizes};
+use crate::primitives::spiral::{LEAD_IN, Spiral, line_sizes};
 use crate::primitives::switch::Switch;
 use crate::primitives::{ParameterError, within};
 use crate::spice::microns;
@@ -335,6 +335,51 @@ impl Line {
                 );
             }
         }
+        // An arm of five spirals alternates across a top track instead of stacking its columns: the second and
+        // fourth spirals face down at the corners of the U and the middle one faces up between them, so that no
+        // link climbs a column
+        let alternating = path.len() == 5;
+        let mut top_track = 0;
+        if alternating {
+            // Middle spiral on the shield level above the switches, its leads up at the channel's centre
+            let middle = &mut path[2];
+            middle.orientation = Orientation::R180;
+            let side = middle.side();
+            let shunt_top = delay_track - pin_of(&shunt, "A").centre_y() + shunt.bounds().height();
+            middle.put(channel_centre - side / 2, shunt_top + SHIELD_GAP);
+            let middle_pads = middle.pad("LA").y1;
+            top_track = middle_pads + reach;
+            let corner_pads = top_track + reach;
+
+            // Corner spirals: the entry pad of the second on the left track, the exit pad of the fourth on the right
+            for (index, port, x) in [(1, "LB", left_track), (3, "LA", right_track)] {
+                let corner = &mut path[index];
+                corner.orientation = Orientation::R0;
+                corner.put(0, 0);
+                let pad = corner.pad(port);
+                corner.at = (
+                    corner.at.0 + x - pad.centre_x(),
+                    corner.at.1 + corner_pads - pad.y0,
+                );
+            }
+
+            // Raise the top row until its turns keep the clearance to the end spirals' turns
+            let lift = [(0, 1), (4, 3)]
+                .iter()
+                .map(|&(end, corner)| {
+                    clearance_lift(&path[end], &path[corner], self.spiral_clearance)
+                })
+                .max()
+                .unwrap_or(0);
+            if lift > 0 {
+                let lift = (lift + GRID - 1) / GRID * GRID;
+                for index in 1..4 {
+                    path[index].at.1 += lift;
+                }
+                top_track += lift;
+            }
+        }
+
         for placed in path.iter().chain(std::iter::once(&through)) {
             bit.place_oriented(
                 &placed.cell,
@@ -517,14 +562,21 @@ impl Line {
                 Side::Top
             }
         };
-        let entry_of = |index: usize| match side_of(index) {
-            Side::Left => path[index].pad("LA"),
-            Side::Top | Side::Right => path[index].pad("LB"),
+        // Entry and exit pad of each spiral in path order
+        let ports_of = |index: usize| -> (&'static str, &'static str) {
+            let enters_la = if alternating {
+                index % 2 == 0 && index + 1 < path.len()
+            } else {
+                side_of(index) == Side::Left
+            };
+            if enters_la {
+                ("LA", "LB")
+            } else {
+                ("LB", "LA")
+            }
         };
-        let exit_of = |index: usize| match side_of(index) {
-            Side::Left => path[index].pad("LB"),
-            Side::Top | Side::Right => path[index].pad("LA"),
-        };
+        let entry_of = |index: usize| path[index].pad(ports_of(index).0);
+        let exit_of = |index: usize| path[index].pad(ports_of(index).1);
         let first = entry_of(0);
         bit.add_route(
             "delay_entry",
@@ -539,38 +591,73 @@ impl Line {
         let mut nodes: Vec<(Nm, Nm, Side)> = Vec::new();
         for index in 0..path.len() - 1 {
             let (out, into) = (exit_of(index), entry_of(index + 1));
-            let link = match (side_of(index), side_of(index + 1)) {
-                (Side::Left, Side::Left) => vec![
-                    (out.x1, out.centre_y()),
-                    (left_track, out.centre_y()),
-                    (left_track, into.centre_y()),
-                    (into.x1, into.centre_y()),
-                ],
-                (Side::Left, Side::Top) => vec![
-                    (out.x1, out.centre_y()),
-                    (into.centre_x(), out.centre_y()),
-                    (into.centre_x(), into.y0),
-                ],
-                (Side::Top, Side::Right) => vec![
-                    (out.centre_x(), out.y0),
-                    (out.centre_x(), into.centre_y()),
-                    (into.x0, into.centre_y()),
-                ],
-                (Side::Right, Side::Right) => vec![
-                    (out.x0, out.centre_y()),
-                    (right_track, out.centre_y()),
-                    (right_track, into.centre_y()),
-                    (into.x0, into.centre_y()),
-                ],
-                _ => vec![
-                    (out.x1, out.centre_y()),
-                    (left_track, out.centre_y()),
-                    (right_track, out.centre_y()),
-                    (right_track, into.centre_y()),
-                    (into.x0, into.centre_y()),
-                ],
+            let link = if alternating {
+                match index {
+                    0 => vec![
+                        (out.x1, out.centre_y()),
+                        (left_track, out.centre_y()),
+                        (left_track, into.y0),
+                    ],
+                    1 => vec![
+                        (out.centre_x(), out.y0),
+                        (out.centre_x(), top_track),
+                        (into.centre_x(), top_track),
+                        (into.centre_x(), into.y1),
+                    ],
+                    2 => vec![
+                        (out.centre_x(), out.y1),
+                        (out.centre_x(), top_track),
+                        (into.centre_x(), top_track),
+                        (into.centre_x(), into.y0),
+                    ],
+                    _ => vec![
+                        (right_track, out.y0),
+                        (right_track, into.centre_y()),
+                        (into.x0, into.centre_y()),
+                    ],
+                }
+            } else {
+                match (side_of(index), side_of(index + 1)) {
+                    (Side::Left, Side::Left) => vec![
+                        (out.x1, out.centre_y()),
+                        (left_track, out.centre_y()),
+                        (left_track, into.centre_y()),
+                        (into.x1, into.centre_y()),
+                    ],
+                    (Side::Left, Side::Top) => vec![
+                        (out.x1, out.centre_y()),
+                        (into.centre_x(), out.centre_y()),
+                        (into.centre_x(), into.y0),
+                    ],
+                    (Side::Top, Side::Right) => vec![
+                        (out.centre_x(), out.y0),
+                        (out.centre_x(), into.centre_y()),
+                        (into.x0, into.centre_y()),
+                    ],
+                    (Side::Right, Side::Right) => vec![
+                        (out.x0, out.centre_y()),
+                        (right_track, out.centre_y()),
+                        (right_track, into.centre_y()),
+                        (into.x0, into.centre_y()),
+                    ],
+                    _ => vec![
+                        (out.x1, out.centre_y()),
+                        (left_track, out.centre_y()),
+                        (right_track, out.centre_y()),
+                        (right_track, into.centre_y()),
+                        (into.x0, into.centre_y()),
+                    ],
+                }
             };
-            let (before, node, after) = split_in_half(&link);
+            // The fill beside a corner spiral sits at the foot of its leg, so that the end spiral, whose inductance
+            // moves the match least, takes the climb
+            let length = route_length(&link);
+            let split = match (alternating, index) {
+                (true, 0) => length - reach,
+                (true, 3) => reach,
+                _ => length / 2,
+            };
+            let (before, node, after) = split_at(&link, split);
             bit.add_route(
                 &format!("delay_link_{}a", index + 1),
                 Layer::TopMetal2,
@@ -617,8 +704,13 @@ impl Line {
         );
 
         // Fills of cap_cmim beside each node, TOP up to the route and BOT over to a column's shield
-        let left_column: Vec<Rect> = path[..side_count].iter().map(Placed::bounds).collect();
-        let right_column: Vec<Rect> = path[right_from..].iter().map(Placed::bounds).collect();
+        let (left_spirals, right_spirals) = if alternating {
+            (1, 4)
+        } else {
+            (side_count, right_from)
+        };
+        let left_column: Vec<Rect> = path[..left_spirals].iter().map(Placed::bounds).collect();
+        let right_column: Vec<Rect> = path[right_spirals..].iter().map(Placed::bounds).collect();
         for ((_, farad), &(node_x, node_y, at)) in fills.iter().zip(&nodes) {
             let side = mim_side(farad * 1e-15);
             let mim = MimCapacitorArray {
@@ -721,6 +813,23 @@ impl Line {
                 TV2_B.value,
             );
 
+            // Ground BOT of a top-track fill straight down on the middle spiral's top frame
+            if alternating && at == Side::Top {
+                let frame = path[2].bounds();
+                let x = plate.centre_x();
+                bit.add(
+                    Layer::Metal5,
+                    Rect::new(x - 1_000, frame.y1 - 2_000, x + 1_000, plate.y0),
+                );
+                via_stack(
+                    &mut bit,
+                    Rect::new(x - 1_000, frame.y1 - 2_000, x + 1_000, frame.y1),
+                    Layer::Metal1,
+                    Layer::Metal5,
+                );
+                continue;
+            }
+
             // Ground BOT on the nearest column spiral's inner frame, away from the frame's cut at its middle
             let column = if towards_left {
                 &left_column
@@ -766,8 +875,32 @@ impl Line {
             );
         }
 
+        // Tie the top row's shields to the end spirals' shields and the middle spiral's to the second's
+        if alternating {
+            let bounds: Vec<Rect> = path.iter().map(Placed::bounds).collect();
+            let ring = 2_000;
+            let (end, corner) = (bounds[0], bounds[1]);
+            let x = corner.x0.max(end.x1 - 6_000 - ring);
+            bit.add(
+                Layer::Metal1,
+                Rect::new(x, end.y1 - ring, x + ring, corner.y0 + ring),
+            );
+            let (end, corner) = (bounds[4], bounds[3]);
+            let x = corner.x1.min(end.x0 + 6_000 + ring) - ring;
+            bit.add(
+                Layer::Metal1,
+                Rect::new(x, end.y1 - ring, x + ring, corner.y0 + ring),
+            );
+            let (middle, corner) = (bounds[2], bounds[1]);
+            let x = middle.x0 + 4_000;
+            bit.add(
+                Layer::Metal1,
+                Rect::new(x, middle.y1 - ring, x + ring, corner.y0 + ring),
+            );
+        }
+
         // Tie the top spiral's shield to the left column's top spiral, once
-        if side_count + 1 == right_from {
+        if !alternating && side_count + 1 == right_from {
             if let Some(left_top) = left_column.last() {
                 let top = path[side_count].bounds();
                 let y = (top.y0.max(left_top.y0) + top.y1.min(left_top.y1)) / 2;
@@ -863,7 +996,7 @@ impl Line {
                 first_right.y0 + ring,
             ),
         );
-        for pair in path[..side_count].windows(2) {
+        for pair in path[..left_spirals].windows(2) {
             let (lower, upper) = (pair[0].bounds(), pair[1].bounds());
             bit.add(
                 Layer::Metal1,
@@ -875,7 +1008,7 @@ impl Line {
                 ),
             );
         }
-        for pair in path[right_from..].windows(2) {
+        for pair in path[right_spirals..].windows(2) {
             let (upper, lower) = (pair[0].bounds(), pair[1].bounds());
             bit.add(
                 Layer::Metal1,
@@ -1133,7 +1266,7 @@ impl Line {
         node_names.push("DE".to_string());
         for (index, placed) in path.iter().enumerate() {
             let (entry, exit) = (&node_names[index], &node_names[index + 1]);
-            let (la, lb) = if index < side_count {
+            let (la, lb) = if ports_of(index).0 == "LA" {
                 (entry, exit)
             } else {
                 (exit, entry)
@@ -1202,13 +1335,17 @@ enum Side {
     Right,
 }
 
-/// Split a route at half its length, giving both halves and the point between them on the 10 nm grid.
-fn split_in_half(points: &[(Nm, Nm)]) -> (Vec<(Nm, Nm)>, (Nm, Nm), Vec<(Nm, Nm)>) {
-    let length: Nm = points
+/// Length of a route along its points.
+fn route_length(points: &[(Nm, Nm)]) -> Nm {
+    points
         .windows(2)
         .map(|pair| (pair[1].0 - pair[0].0).abs() + (pair[1].1 - pair[0].1).abs())
-        .sum();
-    let mut left = length / 2;
+        .sum()
+}
+
+/// Split a route at a distance along it, giving both parts and the point between them on the 10 nm grid.
+fn split_at(points: &[(Nm, Nm)], distance: Nm) -> (Vec<(Nm, Nm)>, (Nm, Nm), Vec<(Nm, Nm)>) {
+    let mut left = distance;
     for (index, pair) in points.windows(2).enumerate() {
         let ((xa, ya), (xb, yb)) = (pair[0], pair[1]);
         let run = (xb - xa).abs() + (yb - ya).abs();
@@ -1233,6 +1370,42 @@ fn split_in_half(points: &[(Nm, Nm)]) -> (Vec<(Nm, Nm)>, (Nm, Nm), Vec<(Nm, Nm)>
         *points.last().unwrap_or(&(0, 0)),
         Vec::new(),
     )
+}
+
+/// Turns of a placed spiral: its marker, the shield margin in from its bounds, less the lead-in on its lead side.
+fn turns(placed: &Placed) -> Rect {
+    let margin = (placed.side() - placed.spiral.outer_nm) / 2;
+    let bounds = placed.bounds();
+    let marker = Rect::new(
+        bounds.x0 + margin,
+        bounds.y0 + margin,
+        bounds.x1 - margin,
+        bounds.y1 - margin,
+    );
+    let pad = placed.pad("LA");
+    if pad.x0 >= marker.x1 {
+        Rect::new(marker.x0, marker.y0, marker.x1 - LEAD_IN, marker.y1)
+    } else if pad.x1 <= marker.x0 {
+        Rect::new(marker.x0 + LEAD_IN, marker.y0, marker.x1, marker.y1)
+    } else if pad.y1 <= marker.y0 {
+        Rect::new(marker.x0, marker.y0 + LEAD_IN, marker.x1, marker.y1)
+    } else {
+        Rect::new(marker.x0, marker.y0, marker.x1, marker.y1 - LEAD_IN)
+    }
+}
+
+/// How far an upper spiral must rise for its turns to keep a clearance to a lower spiral's turns, 0 if they do.
+fn clearance_lift(lower: &Placed, upper: &Placed, clearance: Nm) -> Nm {
+    let (below, above) = (turns(lower), turns(upper));
+    let across = (above.x0 - below.x1).max(below.x0 - above.x1).max(0);
+    if across >= clearance {
+        return 0;
+    }
+    let rise = ((clearance * clearance - across * across) as f64)
+        .sqrt()
+        .ceil() as Nm
+        + GRID;
+    (below.y1 + rise - above.y0).max(0)
 }
 
 /// A point on a column's inner frame near a height: within one spiral, 3 um from its ends and 6 um from its middle.

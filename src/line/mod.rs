@@ -65,8 +65,8 @@ impl Default for Line {
                     cell: "trombone_bit_22",
                     step_ps: 22.0,
                     cells: 4,
-                    end_node_ff: 39.4,
-                    inner_node_ff: 44.7,
+                    end_node_ff: 51.0,
+                    inner_node_ff: 57.9,
                 },
             ],
         }
