@@ -56,7 +56,7 @@ A bit passes the signal from IN to OUT through one of two arms. With B low the t
      - spiral_delay_end_22, three spiral_delay_cell_22, spiral_delay_end_22
    * - delay-arm fills
      - two cap_cmim of 40.9 fF
-     - cap_cmim of 39.4, 44.7, 44.7 and 39.4 fF
+     - cap_cmim of 51.0, 57.9, 57.9 and 51.0 fF
    * - junction shunts
      - rppd 2 um wide, 273.5 ohm at tt, drawn for 300 ohm at slow_hot
      - the same
@@ -69,7 +69,7 @@ The schematic instantiates the signed-off cells by name, and each junction shunt
 Floorplan
 ~~~~~~~~~
 
-The through arm lies at the bottom, its spiral turned so that its leads face up. The delay arm is folded into a U above it. The left column rises with its spirals' leads facing right into the channel, one spiral closes the U over the channel with its leads facing down, and the right column falls with its leads facing left. Each route runs on 8 um of TopMetal2 from a spiral's lead side at a right angle for 20 um before it turns. The two series switches of each junction stand one above the other under the column, their A landings on a junction bar and their B landings on the arm's route, and each arm shunt switch lands on its arm's route beside them. The gate levels run on Metal2 from every CTRL down to two Metal3 buses at the bottom, beside the gate driver and the B, VDD and VSS pins.
+The through arm lies at the bottom, its spiral turned so that its leads face up. The delay arm is folded into a U above it. In trombone_bit_11 the end spiral on the left faces right into the channel, the cell spiral closes the U over the channel with its leads facing down, and the end spiral on the right faces left. In trombone_bit_22 the end spirals stand in the same places, and the three cell spirals alternate across a track over the channel, as the study's floorplan has them: the second and fourth face down at the corners of the U and the middle one faces up between them, over the switches. Each route runs on 8 um of TopMetal2 from a spiral's lead side at a right angle for 20 um before it turns. The two series switches of each junction stand one above the other under the column, their A landings on a junction bar and their B landings on the arm's route, and each arm shunt switch lands on its arm's route beside them. The gate levels run on Metal2 from every CTRL down to two Metal3 buses at the bottom, beside the gate driver and the B, VDD and VSS pins.
 
 The generator turns each spiral only in the orientations in which the kit's KLayout LVS deck reads LA as the device's first terminal. A probe of the deck, run outside CI on spiral_junction in all eight orientations, showed that a quarter turn anticlockwise, a mirror about the x axis and a mirror about the line y = x exchange LA and LB, so the left column is mirrored about the line y = -x instead of turned.
 
@@ -83,10 +83,10 @@ The generator turns each spiral only in the orientations in which the kit's KLay
      - trombone_bit_22
    * - outline
      - 410.6 by 410.9 um
-     - 411.2 by 525.7 um
+     - 411.2 by 447.6 um
    * - least trace clearance between spirals
      - 62.2 um
-     - 30.0 um
+     - 30.3 um
    * - shortest leg out of a lead side
      - 20.0 um
      - 20.0 um
@@ -111,14 +111,14 @@ It writes each bit in two forms.
      - half of each spiral's inductance and each route's inductance as inductors in series, and a K line for every pair of spirals and routes within two pitches
      - ``benches/bit_coupled.py``
 
-A pitch is the largest spiral's outer side plus the 30 um clearance, 122.7 um in both bits. trombone_bit_11 carries 120 coupled pairs and trombone_bit_22 217. The largest coupling factor is 0.199, between the two halves of a link that meet end to end. ``tests/python/test_extraction_line.py`` holds the closed-form mutual inductance of two spirals and a route to a split-filament integration within 2 %, and covers a spiral without a cut, a spiral size missing from the schematic, a route of 20 um or less, a switch pin on no metal, a missing switch netlist and a strap over a switch.
+A pitch is the largest spiral's outer side plus the 30 um clearance, 122.7 um in both bits. trombone_bit_11 carries 120 coupled pairs and trombone_bit_22 231. The largest coupling factor is 0.199, between the two halves of a link that meet end to end. ``tests/python/test_extraction_line.py`` holds the closed-form mutual inductance of two spirals and a route to a split-filament integration within 2 %, and covers a spiral without a cut, a spiral size missing from the schematic, a route of 20 um or less, a switch pin on no metal, a missing switch netlist and a strap over a switch.
 
 Two limits of the tools shaped the extraction. signoff's pex refuses a netlist that holds an inductor or a K line, so the form that signoff judges couples nothing and leaves out the inductance of the four routes that meet no spiral (IN, OUT and the two junction bars, 182 pH in trombone_bit_22). The pending row ``ttd:pex:coupling`` carries this, and the bit benches run on the coupled form as well. Magic's resistance extraction stopped with a segmentation fault in extresist on the bits' cut copies, after it took the net of a route's cut side, and without ``port makeall`` its resistors record no layer, so no temperature coefficient could be given to them. The wiring outside the switches therefore carries the routes' own resistance only, and each switch's wiring resistance comes from the signed-off cell's netlist, which signoff extracts without trouble.
 
 Hot resistance
 ~~~~~~~~~~~~~~
 
-``benches/hot_resistance.py`` drives 0.1 mA from IN to OUT at the corner's temperature in both states and compares the extracted bit's resistance with a hand sum of its parts: the on resistance of switch_w100 from its own rc netlist with its resistors warmed by hand, the spirals' DC resistance from their schematic with the aluminium coefficient, the routes' sheet resistance times their squares with TopMetal2's coefficient, and the rppd junction shunts beside the path. The rows bit_11_hot_resistance and bit_22_hot_resistance hold the two within 0.3 %, half the smallest planted defect that the bench reads. Run b1a3509 below gave these figures.
+``benches/hot_resistance.py`` drives 0.1 mA from IN to OUT at the corner's temperature in both states and compares the extracted bit's resistance with a hand sum of its parts: the on resistance of switch_w100 from its own rc netlist with its resistors warmed by hand, the spirals' DC resistance from their schematic with the aluminium coefficient, the routes' sheet resistance times their squares with TopMetal2's coefficient, and the rppd junction shunts beside the path. The rows bit_11_hot_resistance and bit_22_hot_resistance hold the two within 0.3 %, half the smallest planted defect that the bench reads. Run de73c2b below gave these figures.
 
 .. list-table:: DC resistance from IN to OUT, simulated and summed by hand, ohm
    :header-rows: 1
@@ -133,19 +133,19 @@ Hot resistance
      - 15.239 / 15.233
      - 16.672 / 16.663
      - 15.240 / 15.233
-     - 18.516 / 18.506
+     - 18.329 / 18.320
      - 0.051 %
    * - slow_hot, 125 C
      - 21.855 / 21.839
      - 23.723 / 23.703
      - 21.856 / 21.840
-     - 26.115 / 26.093
-     - 0.085 %
+     - 25.869 / 25.847
+     - 0.084 %
    * - fast_cold, -40 C
      - 12.221 / 12.217
      - 13.325 / 13.319
      - 12.222 / 12.218
-     - 14.750 / 14.744
+     - 14.608 / 14.603
      - 0.041 %
 
 A route or a switch without its coefficients reads 1.2 to 3.5 % at slow_hot and fast_cold, and a doubled 73 um through-arm route 0.6 %, in runs of the bench on edited netlists made outside CI. A missing coefficient does not show at tt, which is at 27 C.
@@ -184,7 +184,7 @@ Every row is judged on signoff's netlist (benches bit_11 and bit_22) and on the 
 Figures
 ~~~~~~~
 
-``signoff run signoff/ttd.toml`` on commit b1a3509 gave the figures below and ended SIGNOFF OPEN: drc, lvs, pex, lef, rebuilt, lock and faults passed for both bits, and the spec check is open on the rows that the pending list names. The same commit's ``signoff run signoff/primitives.toml`` ended SIGNOFF PASS.
+``signoff run signoff/ttd.toml`` on commit de73c2b gave the figures below and ended SIGNOFF OPEN: drc, lvs, pex, lef, rebuilt, lock and faults passed for both bits, and the spec check is open on the rows that the pending list names. ``signoff run signoff/primitives.toml`` on b1a3509, whose primitives are the same, ended SIGNOFF PASS.
 
 .. list-table:: trombone_bit_11 on signoff's netlist / on the coupled extraction
    :header-rows: 1
@@ -226,61 +226,76 @@ Figures
      - slow_hot
      - fast_cold
    * - step at 6 GHz, ps
-     - 21.96 / 21.94
-     - 22.69 / 22.72
-     - 21.24 / 21.14
+     - 22.00 / 21.74
+     - 22.68 / 22.42
+     - 21.25 / 20.93
    * - worst S11, dB
-     - -15.60 / -18.76
-     - -15.49 / -19.62
-     - -15.47 / -18.12
+     - -18.11 / -19.00
+     - -18.50 / -20.08
+     - -17.57 / -18.02
    * - worst S22, dB
-     - -16.10 / -19.68
-     - -16.00 / -20.57
-     - -15.95 / -18.95
+     - -18.72 / -19.67
+     - -19.21 / -20.59
+     - -18.13 / -18.64
    * - insertion loss at 10 GHz, dB
-     - 3.78 / 3.70
-     - 4.34 / 4.27
-     - 3.61 / 3.51
+     - 3.71 / 3.67
+     - 4.32 / 4.31
+     - 3.50 / 3.43
    * - S21 change at 10 GHz, dB
-     - 0.550 / 0.489
-     - 0.614 / 0.615
-     - 0.521 / 0.417
+     - 0.479 / 0.465
+     - 0.601 / 0.664
+     - 0.412 / 0.342
    * - group-delay spread, ps
-     - 2.60 / 3.41
-     - 2.87 / 3.61
-     - 2.44 / 3.39
+     - 2.86 / 2.96
+     - 3.03 / 2.96
+     - 2.78 / 3.10
 
 Both steps lie within 0.5 ps of the code table at tt, on both forms. The S21 change rows are met with margin. The match and spread rows are not met, and stay on the pending list with these figures.
 
 Trimming the delay arms
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The study trimmed each arm's node capacitance to its step at tt with routes of 32 to 41 um at each spiral end. The drawn U's routes are longer, so on the first extraction, with the study's fills of 64.4 fF (trombone_bit_11) and 64.6 and 73.3 fF (trombone_bit_22), the steps read 12.21 and 24.96 ps at tt on signoff's netlist. Each arm's fills were then scaled alike, by 0.635 and 0.61, which put the steps at 10.98 and 21.96 ps. ``study/line.toml`` records the drawn fills as ``[[chosen.drawn_fill]]`` and keeps the study's own ``[[chosen.fill]]``, which the study holds to its computed sizes.
+The study trimmed each arm's node capacitance to its step at tt with routes of 32 to 41 um at each spiral end. The drawn routes are longer, so with the study's fills the steps came out long, and each arm's fills were scaled alike until the step at tt lay on the code table. ``study/line.toml`` records the drawn fills as ``[[chosen.drawn_fill]]`` and keeps the study's own ``[[chosen.fill]]``, which the study holds to its computed sizes. The attempts on trombone_bit_22 are recorded below, each on signoff's netlist with every switch stitched in; the figures of the last are those of run de73c2b.
 
-.. list-table:: trombone_bit_22 at tt on signoff's netlist, before and after the trim
+.. list-table:: Attempts on trombone_bit_22, signoff's netlist
    :header-rows: 1
 
-   * - Fills
-     - step
-     - worst S11
-     - group-delay spread
-   * - the study's, 64.6 and 73.3 fF
+   * - Attempt
+     - Fills, share of the study's
+     - Step at tt
+     - Worst S11
+     - Worst spread
+   * - columns of stacked spirals, the study's fills
+     - 1.00, 64.6 and 73.3 fF
      - 24.96 ps
-     - -19.08 dB
-     - 3.29 ps
-   * - scaled by 0.61, 39.4 and 44.7 fF
+     - -17.90 dB at fast_cold
+     - 3.41 ps at slow_hot
+   * - the same floorplan, fills trimmed to the step (commit b1a3509)
+     - 0.61, 39.4 and 44.7 fF
      - 21.96 ps
-     - -15.60 dB
-     - 2.60 ps
+     - -15.47 dB at fast_cold
+     - 2.87 ps at slow_hot
+   * - cell spirals alternating across a top track, each link split at its middle
+     - 0.76, 49.1 and 55.7 fF
+     - 21.98 ps
+     - -16.99 dB at fast_cold
+     - 2.97 ps at slow_hot
+   * - the same, the middle spiral lowered to the shunt switches and the corner links split at the corner spiral's leg (commit de73c2b)
+     - 0.79, 51.0 and 57.9 fF
+     - 22.00 ps
+     - -17.57 dB at fast_cold
+     - 3.03 ps at slow_hot
 
-The trim restores the step but raises the arm's impedance, because the routes' inductance stays. The routes are the cause: delay_entry and delay_exit run 89 um, each column link 137 um, and each link over the channel 99 um, so the delay arm of trombone_bit_22 carries about 180 pH more route inductance than the study's arm (route inductances from the coupled extraction's header). The levers, in order, are a floorplan whose links approach the study's 70 to 80 um, spiral sizes re-derived for the drawn routes, each a cell of its own with its own rows, and a bridged T-coil at each junction, which the plan names for the junctions' dispersion.
+The first attempt's trim restored the step but raised the arm's impedance, because the routes' inductance stayed: delay_entry and delay_exit run 89 um, each column link 137 um and each link over the channel 99 um, about 180 pH more than the study's arm carries. Alternating the cell spirals across a track, as the study's floorplan does, brought the links to 81 and 77 um and the arm's route inductance from 331 to 232 pH, which let the fills rise again. trombone_bit_11 keeps its columns: splitting its top links at the corner leg raised its step to 11.19 ps at the same fills and lowered its S11 at slow_hot from -20.12 to -19.98 dB, so that change was not kept.
+
+Runs of edited netlists outside CI point at the junctions for the rest. With B low, which leaves the delay arm aside, S11 at slow_hot reads -19.9 dB in trombone_bit_22 and -20.1 dB in trombone_bit_11 on signoff's netlist, past the row on its own. Taking the through arm's routes down to the study's inductance made it worse (-18.5 dB), and adding inductance to them, up to 120 pH, made it better (-22.1 dB) while the B-low spread rose to 2.57 ps, so the junction nodes carry more capacitance than their sections were sized for. With B low, trombone_bit_22 spreads by 2.21 ps from 2 to 12 GHz at tt on run b1a3509's netlist, against the plan's 0.6 ps for each of its two junctions. The levers, in order, are junction sections re-derived for the drawn landings and routes, which are cells of their own with their own rows, a bridged T-coil at each junction, which the plan names for the junctions' dispersion, and shorter entry and exit routes, which need the junction's switches out from under the end spirals.
 
 Faults
 ------
 
 Two faults are planted by ``signoff run signoff/ttd.toml``, each a patch of ``src/line/bit.rs`` rebuilt with ``make bits``. Each draws a metal strap in the layout and joins the same two nets in the schematic, because signoff simulates a row only on an extraction that matches the schematic.
 
-.. list-table:: Faults of the bits, from run b1a3509
+.. list-table:: Faults of the bits, from run de73c2b
    :header-rows: 1
 
    * - Fault
@@ -288,7 +303,7 @@ Two faults are planted by ``signoff run signoff/ttd.toml``, each a patch of ``sr
      - Caught by
    * - the delay arm's entry switch of trombone_bit_22 shorted, a TopMetal2 strap from its A landing to its B landing
      - tests/faults/shorted_delay_entry.patch
-     - bit_22_loss_change, 5.71 to 6.98 dB against at most 0.96 dB
+     - bit_22_loss_change, 6.03 to 7.24 dB against at most 0.96 dB
    * - the delay arm's entry shunt switch of trombone_bit_11 shorted, its A landing taken down to Metal1 and strapped to the VSS strap beside it
      - tests/faults/shorted_arm_shunt.patch
      - bit_11_loss_change, 55.7 to 66.9 dB against at most 0.48 dB
@@ -298,7 +313,7 @@ The line's own fault will short a switch of bit 2 alone, and bits 2 and 3 are in
 Open rows
 ---------
 
-.. list-table:: The bits' rows that are not met, from run b1a3509
+.. list-table:: The bits' rows that are not met, from run de73c2b
    :header-rows: 1
 
    * - Row
@@ -314,12 +329,12 @@ Open rows
      - 2.42 ps at slow_hot
      - 2.2 ps
    * - bit_22 S11, S22
-     - -15.47, -15.95 dB at fast_cold
-     - -18.12, -18.95 dB at fast_cold
+     - -17.57, -18.13 dB at fast_cold
+     - -18.02, -18.64 dB at fast_cold
      - -21.7 dB
    * - bit_22 group-delay spread
-     - 2.87 ps at slow_hot
-     - 3.61 ps at slow_hot
+     - 3.03 ps at slow_hot
+     - 3.10 ps at fast_cold
      - 2.2 ps
 
-With B low, trombone_bit_22 alone spreads by 2.21 ps from 2 to 12 GHz on signoff's netlist at tt (20.75 to 22.95 ps), against the plan's 0.6 ps for each of its two junctions, so the junctions and their routes take the whole spread share before the delay arm adds its own (a run of the bench's deck on run b1a3509's netlist, outside CI). The trim above is the one recorded attempt on these rows. None is called out of reach.
+The attempts above are recorded against these rows. None is called out of reach, because the junction sections, the lever that the B-low runs point at, have not been tried.
