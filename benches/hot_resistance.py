@@ -65,7 +65,7 @@ def subcircuits(text, where):
 # The switch's own resistance
 
 def hand_switch(netlist, cell, temperature):
-    """The switch cell's rc subcircuit renamed hand_CELL, with every resistor warmed to the temperature by hand
+    """The switch cell's rc subcircuit renamed hand_CELL, with every resistor warmed to the temperature in the bench's own sum
     (the metal's coefficients, or the gate poly's on a net that reaches a MOS gate) and no coefficient left, so
     that ngspice's DC run of it at the corner gives the hand sum's switch term."""
     found = subcircuits(Path(netlist).read_text(), netlist)
@@ -344,7 +344,7 @@ def main():
     parser.add_argument("--schematic", help="its schematic view (default build/spice/CELL.spice)")
     parser.add_argument("--routes", help="its route file (default build/routes/CELL.toml)")
     parser.add_argument("--switch", default="build/extracted/switch_w100.spice",
-                        help="the signed-off series switch's rc netlist, whose DC run with its resistors warmed by hand "
+                        help="the signed-off series switch's rc netlist, whose DC run with its resistors warmed by the bench "
                              "gives the hand sum's switch resistance (default build/extracted/switch_w100.spice)")
     arguments = parser.parse_args()
 
@@ -386,13 +386,13 @@ def main():
         POST.fail(str(error))
     if set(hand) != set(states):
         POST.fail(f"the hand sum finds the states {sorted(hand)}, the cell's ports give {states}")
-    POST.note(f"{arguments.cell} at {temperature:g} C, {switch_cell} {measured['switch']:.4f} ohm on, its resistors warmed by hand")
+    POST.note(f"{arguments.cell} at {temperature:g} C, {switch_cell} {measured['switch']:.4f} ohm on, its resistors warmed by the bench")
     for (width, length), ohm in rppd_ohm.items():
         POST.note(f"rppd w={width} l={length}: {ohm:.3f} ohm from its net to 0 V beside the path")
     worst = 0.0
     for state in states:
         ohm = measured[f"state_{state}"]
-        POST.note(f"state {state}: {ohm:.4f} ohm simulated, {hand[state]:.4f} ohm by hand")
+        POST.note(f"state {state}: {ohm:.4f} ohm simulated, {hand[state]:.4f} ohm by the hand sum")
         worst = max(worst, error_pct(ohm, hand[state]))
         print(f"r_{state}_ohm = {ohm:.6g}")
         print(f"hand_{state}_ohm = {hand[state]:.6g}")

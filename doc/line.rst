@@ -118,7 +118,7 @@ Two limits of the tools shaped the extraction. signoff's pex refuses a netlist t
 Hot resistance
 ~~~~~~~~~~~~~~
 
-``benches/hot_resistance.py`` drives 0.1 mA from IN to OUT at the corner's temperature in both states and compares the extracted bit's resistance with a hand sum of its parts: the on resistance of switch_w100 from its own rc netlist with its resistors warmed by hand, the spirals' DC resistance from their schematic with the aluminium coefficient, the routes' sheet resistance times their squares with TopMetal2's coefficient, and the rppd junction shunts beside the path. The rows bit_11_hot_resistance and bit_22_hot_resistance hold the two within 0.3 %, half the smallest planted defect that the bench reads. Run de73c2b below gave these figures.
+``benches/hot_resistance.py`` drives 0.1 mA from IN to OUT at the corner's temperature in both states and compares the extracted bit's resistance with a hand sum of its parts: the on resistance of switch_w100 from its own rc netlist with its resistors warmed by the bench itself, the spirals' DC resistance from their schematic with the aluminium coefficient, the routes' sheet resistance times their squares with TopMetal2's coefficient, and the rppd junction shunts beside the path. The rows bit_11_hot_resistance and bit_22_hot_resistance hold the two within 0.3 %, half the smallest planted defect that the bench reads. Run de73c2b below gave these figures.
 
 .. list-table:: DC resistance from IN to OUT, simulated and summed by hand, ohm
    :header-rows: 1
@@ -338,3 +338,28 @@ Open rows
      - 2.2 ps
 
 The attempts above are recorded against these rows. None is called out of reach, because the junction sections, the lever that the B-low runs point at, have not been tried.
+
+CI time
+-------
+
+``.ci/run`` prints the time of each step. A clean clone of 34aea66 on two cores, with an empty HOME, took the times below. That release holds every primitive with its pair, the line's nine spiral sizes and two switch sizes, the two trombone bits with their own extraction, six planted faults of the primitives and two of the bits. The Python tests are 955, with one listed strict xfail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - Install
+     - 1 s
+   * - Python environment (``make venv``)
+     - 20 s
+   * - Build (``make``), with the extraction of eleven spiral cells, the two switch sizes and the two bits
+     - 38 s
+   * - Tests (``make test``)
+     - 197 s
+   * - Sign-off of the primitives and of the bits (``make signoff``)
+     - 181 s
+   * - Total
+     - 437 s
+
+The plan's CI budget gives 20 CPU-minutes to the bits, the fine cell and the fine section together. The bits' checks, benches and two faults took under two minutes of the sign-off step in this run, by the times that each check printed.

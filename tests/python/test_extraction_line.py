@@ -216,7 +216,7 @@ def test_hot_resistance_against_the_hand_sum(extracted, tmp_path):
 
     # Hand sum: two spirals of 0.933 ohm, 212 and 27 um of 8 um TopMetal2 at 11 mohm per square, at 125 C
     by_hand = 2 * 0.933 * (1 + 0.00353 * 98) + 0.011 * 239 / 8 * (1 + 0.0038 * 98)
-    report(f"{measured:.4f} ohm simulated, {hand:.4f} ohm summed, {by_hand:.4f} ohm by hand at {HOT_C:g} C")
+    report(f"{measured:.4f} ohm simulated, {hand:.4f} ohm summed, {by_hand:.4f} ohm by the hand calculation at {HOT_C:g} C")
     assert hand == pytest.approx(by_hand, rel=1e-3)
     assert hot_resistance.error_pct(measured, hand) < 2.0
 
@@ -410,7 +410,7 @@ def route_end(text, resistor, end):
 
 def hot_switch_run(netlist, folder, temperature=HOT_C):
     """The switch test cell's DC resistance from IN to OUT with CTRL at 1.2 V, and that of the switch's netlist
-    with its resistors warmed by hand, both at the temperature by ngspice."""
+    with its resistors warmed in the test's own sum, both at the temperature by ngspice."""
     if not (KIT / "cornerMOSlv.lib").is_file():
         pytest.fail(f"the kit's models are missing at {KIT}")
     hand_switch = folder / "hand_switch.spice"
@@ -446,7 +446,7 @@ def test_the_switch_cell_against_the_hand_sum(switch_extracted, tmp_path):
     # Hand sum: two routes of 60 um of 2 um TopMetal2 at 11 mohm per square at 125 C, and the switch
     by_hand = 2 * 0.011 * 60 / 2 * (1 + 0.0038 * 98) + switch_ohm
     error = hot_resistance.error_pct(measured, hand)
-    report(f"{measured:.4f} ohm simulated, {hand:.4f} ohm summed, {by_hand:.4f} ohm by hand, switch_w25 {switch_ohm:.4f} ohm, "
+    report(f"{measured:.4f} ohm simulated, {hand:.4f} ohm summed, {by_hand:.4f} ohm by the hand calculation, switch_w25 {switch_ohm:.4f} ohm, "
            f"{error:.3f} %")
     assert hand == pytest.approx(by_hand, rel=1e-6)
     assert error < SWITCH_HOT_PCT
