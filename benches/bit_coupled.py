@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from collections import Counter
 from pathlib import Path
 
 # Keep bytecode out of the project tree, where signoff starts this script for every run.
@@ -9,8 +10,8 @@ sys.dont_write_bytecode = True
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from suwline.admittance import BenchDataError  # noqa: E402
-from suwline.bit import bit_figures, data_name, read_bit_states, state_figures, BIT_STATES  # noqa: E402
+from bit_post import print_bit_figures  # noqa: E402
+from suwline.bit import BIT_STATES, data_name  # noqa: E402
 from suwline.post import PostScript  # noqa: E402
 
 # The bits and their decks
@@ -33,8 +34,8 @@ def elements(text):
 def same_extraction(judged, ours):
     """Hold signoff's copy of the bit's netlist to the extraction beside the coupled form, so that the coupled
     form is this circuit's; return the number of lines that differ."""
-    first, second = elements(judged), elements(ours)
-    return sum(1 for line in set(first) ^ set(second)) + abs(len(first) - len(second))
+    first, second = Counter(elements(judged)), Counter(elements(ours))
+    return sum(((first - second) + (second - first)).values())
 
 
 def deck_text(cell, header, netlist):
@@ -72,17 +73,8 @@ def main():
         (folder / data_name(state)).unlink(missing_ok=True)
     POST.run_ngspice(folder, "bit_coupled.sp", arguments.cell)
 
-    # Read the figures
-    try:
-        states = {state: state_figures(response) for state, response in read_bit_states(folder).items()}
-        figures = bit_figures(states)
-    except BenchDataError as error:
-        POST.fail(str(error))
-    for state, values in states.items():
-        POST.note(f"B {state}: {values['delay_ps']:.3f} ps at 6 GHz, {values['spread_ps']:.3f} ps of spread, "
-                  f"S11 {values['s11_db']:.2f} dB, S22 {values['s22_db']:.2f} dB, S21 {values['s21_db']:.3f} dB at 10 GHz")
-    POST.print_figures(figures)
-
+    # Read the figures as the bit bench's post-script does
+    print_bit_figures(POST, folder)
 
 if __name__ == "__main__":
     main()

@@ -3,9 +3,9 @@
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
+from suwline import extraction
 from suwline.inductance import GeometryError, read_spirals
 
 # Lead of a spiral inside its IND marker before the outer turn, and the pad beyond the marker, um
@@ -70,26 +70,12 @@ def clearances(spirals):
 
 
 def read_routes(path):
-    """The routes of a route file: [(name, width_um, [(x, y), ...])]."""
-    path = Path(path)
-    if not path.is_file():
-        raise FloorplanError(f"{path}: no such file; make writes the route file of every cell that has routes")
+    """The routes of a route file as (name, width_um, [(x, y), ...]), read by the extraction's own reader."""
     try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise FloorplanError(f"{path}: not TOML ({error})") from None
-    routes = []
-    for route in table.get("route", []):
-        try:
-            points = [(float(x), float(y)) for x, y in route["points"]]
-            routes.append((str(route["name"]), float(route["width_um"]), points))
-        except (KeyError, TypeError, ValueError):
-            raise FloorplanError(f"{path}: a route without a name, a width and points of two numbers: {route}") from None
-        if len(points) < 2:
-            raise FloorplanError(f"{path}: route {route['name']} has fewer than two points")
-    if not routes:
-        raise FloorplanError(f"{path}: no [[route]]")
-    return routes
+        routes = extraction.read_routes(path)
+    except extraction.ExtractionError as error:
+        raise FloorplanError(str(error)) from None
+    return [(route.name, route.width_um, list(route.points)) for route in routes]
 
 
 def pad_end(point, spirals):

@@ -1,16 +1,11 @@
-"""Shorted switches in an extracted netlist"""
+"""Shorted switches in a stitched netlist"""
 
 import argparse
 import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
-# The switch transistor's model, and the width of one finger in um
-SWITCH_MODEL = "sg13_lv_nmos"
-FINGER_UM = 5.0
-
-# Elements that carry no wiring: kit devices and spiral models (X), and the extraction's L, K and C
+# Elements that carry no wiring: the extraction's capacitors, inductors and K lines
 IGNORED = "CKL"
 
 
@@ -47,66 +42,9 @@ def unit_value(word):
         raise NetlistError(f"{word!r} is not a number") from None
 
 
-def read_fingers(text):
-    """The switch fingers of a flat netlist as (drain, gate, source, width in um) on wired nets."""
-    nets = Nets()
-    fingers = []
-    body = False
-    for number, line in enumerate(text.replace("\n+", " ").splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head.startswith(".subckt"):
-            body = True
-            continue
-        if head.startswith(".ends"):
-            body = False
-            continue
-        if not body or head.startswith("."):
-            continue
-        kind = words[0][0].upper()
-        if kind == "R":
-            if len(words) < 4:
-                raise NetlistError(f"line {number}: a resistor without two nets and a value: {line.strip()}")
-            unit_value(words[3])
-            nets.join(words[1], words[2])
-        elif kind == "X":
-            if SWITCH_MODEL in words:
-                at = words.index(SWITCH_MODEL)
-                if at != 5:
-                    raise NetlistError(f"line {number}: a transistor without drain, gate, source and body: {line.strip()}")
-                values = dict(word.split("=", 1) for word in words[at + 1:] if "=" in word)
-                if "w" not in values:
-                    raise NetlistError(f"line {number}: a transistor without a width: {line.strip()}")
-                fingers.append((words[1], words[2], words[3], unit_value(values["w"]) * 1e6))
-        elif kind not in IGNORED:
-            raise NetlistError(f"line {number}: an element that an extracted netlist should not hold: {line.strip()}")
-    return [(nets.find(drain), nets.find(gate), nets.find(source), width) for drain, gate, source, width in fingers], nets
-
-
-def switches(text, width_um):
-    """Every switch of a width, as {gate net: (fingers, shorted fingers)}, its fingers grouped by their gate net."""
-    fingers, _ = read_fingers(text)
-    groups = defaultdict(list)
-    for drain, gate, source, width in fingers:
-        groups[gate].append((drain, source, width))
-    found = {}
-    for gate, group in groups.items():
-        total = sum(width for _, _, width in group)
-        if abs(total - width_um) < 1e-6:
-            found[gate] = (len(group), sum(1 for drain, source, _ in group if drain == source))
-    return found
-
-
-def shorted(text, width_um):
-    """Gate nets of the switches of a width whose every finger has its drain and source on one wired net."""
-    return sorted(gate for gate, (count, short) in switches(text, width_um).items() if short == count)
-
-
 def read_instances(text, cell):
-    """Every instance of a switch subcircuit in a stitched netlist as (name, A, B) on wired nets; the switch's own
-    definition and other subcircuits' insides are not read."""
+    """Every instance of a switch subcircuit as (name, A, B) on wired nets; the switch's own definition, whose
+    channel joins A and B, is not read."""
     nets = Nets()
     found = []
     inside = None
@@ -135,6 +73,8 @@ def read_instances(text, cell):
                 if len(nodes) != 5:
                     raise NetlistError(f"line {number}: an instance of {cell} without A, B, CTRL and VSS: {line.strip()}")
                 found.append((words[0], f"{inside}:{nodes[0]}", f"{inside}:{nodes[1]}"))
+        elif kind not in IGNORED:
+            raise NetlistError(f"line {number}: an element that an extracted netlist should not hold: {line.strip()}")
     return [(name, nets.find(a), nets.find(b)) for name, a, b in found]
 
 
@@ -144,20 +84,15 @@ def shorted_instances(text, cell):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Count the switches of a width in an extracted netlist whose drain and "
-                                                 "source lie on one net, such as a strap from A to B makes.")
-    parser.add_argument("netlist", help="a flat extracted netlist")
-    parser.add_argument("--width-um", type=float, default=100.0, help="total gate width of the switch (default 100)")
-    parser.add_argument("--cell", help="count instances of this switch subcircuit in a stitched netlist instead")
+    parser = argparse.ArgumentParser(description="Count the instances of a switch cell in a stitched netlist whose A and "
+                                                 "B lie on one net, such as a strap from A to B makes.")
+    parser.add_argument("netlist", help="an extracted netlist with the switches stitched in")
+    parser.add_argument("--cell", default="switch_w100", help="the switch cell (default switch_w100)")
     arguments = parser.parse_args()
     try:
         text = Path(arguments.netlist).read_text()
-        if arguments.cell:
-            found = read_instances(text, arguments.cell)
-            strapped = shorted_instances(text, arguments.cell)
-        else:
-            found = switches(text, arguments.width_um)
-            strapped = shorted(text, arguments.width_um)
+        found = read_instances(text, arguments.cell)
+        strapped = shorted_instances(text, arguments.cell)
     except (OSError, NetlistError) as error:
         print(f"switches: {error}", file=sys.stderr)
         sys.exit(1)

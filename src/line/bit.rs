@@ -725,77 +725,36 @@ impl Line {
                 Side::Right => false,
                 Side::Top => node_x < channel_centre,
             };
-            let (plate, strap, vias) = match at {
-                Side::Left => {
-                    let plate = Rect::new(
+            // Place the plate beside its track, TopVia2 under the track, and a TopMetal1 strap between them
+            let (plate, vias) = match at {
+                Side::Left => (
+                    Rect::new(
                         left_width + 4_000,
                         node_y - side / 2,
                         left_width + 4_000 + side,
                         node_y + side / 2,
-                    );
-                    let strap = Rect::new(
-                        plate.centre_x(),
-                        node_y - 1_500,
-                        node_x + 3_000,
-                        node_y + 1_500,
-                    );
-                    (
-                        plate,
-                        strap,
-                        Rect::new(
-                            node_x - 3_000,
-                            node_y - 1_500,
-                            node_x + 3_000,
-                            node_y + 1_500,
-                        ),
-                    )
-                }
-                Side::Right => {
-                    let plate = Rect::new(
+                    ),
+                    Rect::centred(node_x, node_y, 6_000, 3_000),
+                ),
+                Side::Right => (
+                    Rect::new(
                         right_edge - 4_000 - side,
                         node_y - side / 2,
                         right_edge - 4_000,
                         node_y + side / 2,
-                    );
-                    let strap = Rect::new(
-                        node_x - 3_000,
-                        node_y - 1_500,
-                        plate.centre_x(),
-                        node_y + 1_500,
-                    );
-                    (
-                        plate,
-                        strap,
-                        Rect::new(
-                            node_x - 3_000,
-                            node_y - 1_500,
-                            node_x + 3_000,
-                            node_y + 1_500,
-                        ),
-                    )
-                }
+                    ),
+                    Rect::centred(node_x, node_y, 6_000, 3_000),
+                ),
                 Side::Top => {
                     let top = node_y - half - 3_000;
-                    let plate =
-                        Rect::new(node_x - side / 2, top - side, node_x - side / 2 + side, top);
-                    let strap = Rect::new(
-                        node_x - 1_500,
-                        plate.centre_y(),
-                        node_x + 1_500,
-                        node_y + 3_000,
-                    );
                     (
-                        plate,
-                        strap,
-                        Rect::new(
-                            node_x - 1_500,
-                            node_y - 3_000,
-                            node_x + 1_500,
-                            node_y + 3_000,
-                        ),
+                        Rect::new(node_x - side / 2, top - side, node_x - side / 2 + side, top),
+                        Rect::centred(node_x, node_y, 3_000, 6_000),
                     )
                 }
             };
+            let (x, y) = (plate.centre_x(), plate.centre_y());
+            let strap = vias.union(&Rect::new(x, y, x, y));
             let enclosure = MIM_C.value;
             bit.place(
                 &mim,

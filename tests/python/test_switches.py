@@ -1,4 +1,4 @@
-"""Shorted series switches in extracted netlists"""
+"""Shorted series switches in stitched netlists"""
 
 import subprocess
 import sys
@@ -7,48 +7,40 @@ import pytest
 
 from bench_runs import CASES, ROOT
 
-from suwline.switches import NetlistError, read_instances, shorted, shorted_instances, switches
+from suwline.switches import NetlistError, read_instances, shorted_instances
 
 BITS = ROOT / "build" / "extracted"
+STITCHED = (CASES / "stitched_switches.spice").read_text()
 
 
-def case(name):
-    return (CASES / name).read_text()
-
-
-def test_one_strap_makes_one_shorted_switch():
-    print("reading a netlist with one strapped switch of three")
-    assert len(switches(case("extracted_switches_one_short.spice"), 10.0)) == 3
-    assert shorted(case("extracted_switches_one_short.spice"), 10.0) == ["g2"]
+def test_a_strapped_instance_is_counted_once():
+    print("reading a stitched netlist with one of two switches strapped")
+    assert [name for name, _, _ in read_instances(STITCHED, "switch_w100")] == ["XSDA", "XSTA"]
+    assert shorted_instances(STITCHED, "switch_w100") == ["XSTA"]
 
 
 def test_no_strap_and_two_straps():
-    print("reading netlists with no strap and with two")
-    assert shorted(case("extracted_switches_none.spice"), 10.0) == []
-    assert len(shorted(case("extracted_switches_two_shorts.spice"), 10.0)) == 2
+    print("reading the netlist without its strap, and with a second one")
+    assert shorted_instances(STITCHED.replace("R2 strap IN 0.01\n", ""), "switch_w100") == []
+    both = STITCHED.replace("C1 n1 VSS 1f", "R3 n1 IN 0.01")
+    assert shorted_instances(both, "switch_w100") == ["XSDA", "XSTA"]
 
 
-def test_one_strapped_finger_is_no_shorted_switch():
-    print("reading a netlist where one finger of two is strapped")
-    found = switches(case("extracted_switches_one_finger.spice"), 10.0)
-    assert sorted(short for _, short in found.values()) == [0, 0, 1]
-    assert shorted(case("extracted_switches_one_finger.spice"), 10.0) == []
-
-
-def test_other_widths_are_not_counted():
-    print("looking for 100 um switches in a netlist of 10 um switches")
-    assert switches(case("extracted_switches_one_short.spice"), 100.0) == {}
+def test_the_switch_definition_is_not_read():
+    print("reading a netlist whose only A-to-B wire lies inside the switch's own subcircuit")
+    unstrapped = STITCHED.replace("R2 strap IN 0.01\n", "")
+    assert "R0 A B 0.5" in unstrapped
+    assert shorted_instances(unstrapped, "switch_w100") == []
+    assert read_instances(STITCHED, "switch_w25") == []
 
 
 def test_garbled_netlists_fail():
-    print("reading a garbled value, an unknown element and a transistor without width")
-    with pytest.raises(NetlistError):
-        shorted(case("extracted_switches_garbled.spice"), 10.0)
-    base = case("extracted_switches_none.spice")
-    with pytest.raises(NetlistError):
-        shorted(base.replace("C0 A VSS 12.1f", "V0 A VSS 1"), 10.0)
-    with pytest.raises(NetlistError):
-        shorted(base.replace(" w=5u l=0.13u\nX1", " l=0.13u\nX1", 1), 10.0)
+    print("reading a garbled value, an unknown element and an instance without its ports")
+    for broken in (STITCHED.replace("R1 n2 strap 0.01", "R1 n2 strap 0.01ohm"),
+                   STITCHED.replace("C1 n1 VSS 1f", "V1 n1 VSS 1"),
+                   STITCHED.replace("XSTA IN n2 OFF VSS", "XSTA IN n2 VSS")):
+        with pytest.raises(NetlistError):
+            read_instances(broken, "switch_w100")
 
 
 def test_command_fails_on_a_missing_netlist(tmp_path):
@@ -71,28 +63,3 @@ def test_extracted_bits_have_no_shorted_switch(cell):
     assert len(shunts) == 4
     assert shorted_instances(text, "switch_w100") == []
     assert "* switches with A and B on one net: 0" in text
-
-
-STITCHED = """* own case: a stitched bit with two series switches, one strapped from A to B through a wire
-.subckt switch_w100 A B CTRL VSS
-X0 A g B VSS sg13_lv_nmos w=5u l=0.13u
-R0 A B 0.5
-.ends switch_w100
-.subckt bit IN OUT B VDD VSS
-XSDA IN n1 ON VSS switch_w100
-XSTA IN n2 OFF VSS switch_w100
-R1 n2 strap 0.01
-R2 strap IN 0.01
-C1 n1 VSS 1f
-.ends bit
-"""
-
-
-def test_a_strapped_instance_is_counted_once():
-    print("reading a stitched netlist with one of two switches strapped")
-    assert [name for name, _, _ in read_instances(STITCHED, "switch_w100")] == ["XSDA", "XSTA"]
-    assert shorted_instances(STITCHED, "switch_w100") == ["XSTA"]
-    unstrapped = STITCHED.replace("R2 strap IN 0.01\n", "")
-    assert shorted_instances(unstrapped, "switch_w100") == []
-    with pytest.raises(NetlistError):
-        read_instances(STITCHED.replace("XSTA IN n2 OFF VSS", "XSTA IN n2 VSS"), "switch_w100")

@@ -158,17 +158,9 @@ The gate driver tests keep no data files here. They break copies of the files th
 
 bit_stand_in.sp defines `trombone_bit_11` and `trombone_bit_22` of ideal elements with the bits' ports, and each other bit_*.sp file sets its `.param` values for one case, which tests/python/test_bit_bench.py puts in front of benches/bit_11.sp or benches/bit_22.sp. doc/benches.rst, "The bit stand-in", gives the pieces and every case. The nominal cases are ladders of one L and C in both arms, whose step the tests hold to eight times sqrt(LC), and each edge case lands just past or just inside one row of signoff/ttd.toml, its worse state in B low in one file and in B high in the other.
 
-## Extracted netlists with strapped switches
+## A stitched netlist with a strapped switch
 
-Each extracted_switches_*.spice file is a flat netlist in the form Magic writes, three 10 um switches of two 5 um fingers each, their gates fed through rppd and their drains and sources wired through metal resistors. tests/python/test_switches.py counts the switches whose every finger has its drain and source on one wired net.
-
-| file | holds |
-|---|---|
-| extracted_switches_none.spice | no strap |
-| extracted_switches_one_short.spice | a 0.01 ohm strap from switch 2's drain to its source |
-| extracted_switches_two_shorts.spice | straps across switches 1 and 2 |
-| extracted_switches_one_finger.spice | a strap across one of switch 2's two fingers only, which shorts no switch |
-| extracted_switches_garbled.spice | a resistor whose value is not a number |
+stitched_switches.spice is a bit's netlist in the form that python/suwline/extraction.py writes, two instances of a series switch whose own subcircuit joins A and B through a resistor, and a strap of two wires from XSTA's B to IN. tests/python/test_switches.py counts the instances whose A and B lie on one wired net, and breaks copies of the file, one kind of damage at a time.
 
 ## Route files of the line's extraction
 
