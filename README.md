@@ -23,8 +23,8 @@ This release holds the switch with the line's two switch sizes, the square spira
 | mim_capacitor_array_pair | TOP1, BOT1, TOP2, BOT2 | two MIM arrays 2 um apart |
 | guard_ring | VSS | closed p+ substrate ring 2 um wide around a 20 um square outline, under a shield ring of Metal1 to Metal5 with via fences |
 | guard_ring_pair | VSS | two guard rings sharing one side |
-| gate_driver | A, Y, YB, VDD, VSS | two CMOS inverters in series, sg13_lv_nmos W = 1 um and sg13_lv_pmos W = 2 um at L = 0.13 um, giving a bit's two gate levels |
-| gate_driver_pair | A1, Y1, YB1, A2, Y2, YB2, VDD, VSS | two gate drivers abutted on shared rails |
+| gate_driver | A, YB, Y, VDD, VSS | two CMOS inverters in series, sg13_lv_nmos W = 1 um and sg13_lv_pmos W = 2 um at L = 0.13 um, giving a bit's two gate levels |
+| gate_driver_pair | A1, YB1, Y1, A2, YB2, Y2, VDD, VSS | two gate drivers abutted on shared rails |
 | trombone_bit_11, trombone_bit_22 | IN, OUT, B, VDD, VSS | one coarse bit of the line: a through arm of one spiral_junction and a delay arm of three or five spirals with cap_cmim fills folded into a U above it, four switch_w100 series switches, four switch_w25 arm shunt switches, a gate driver and an rppd junction shunt at IN and at OUT |
 
 | port | direction | function |
